@@ -1,0 +1,51 @@
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
+            build/netlist/hulver_pll.spice build/netlist/counter.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists counter lock test tcltest signoff clean
+
+all: netlists lock
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem, and runs that
+# start in the same second need the in-memory undo buffer
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+build/netlist/hulver_pll.spice: cells/hulver_pll.spice
+	@mkdir -p build/netlist
+	cp $< $@
+
+counter: build/netlist/counter.spice
+
+build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl
+	@mkdir -p build/netlist build/counter
+	TMPDIR=/tmp yosys -q -c scripts/synth_counter.tcl >build/counter/yosys.log 2>&1 || { tail -n 30 build/counter/yosys.log; exit 1; }
+
+lock: netlists
+	signoff sim signoff/hulver.toml lock --corner tt
+
+test: netlists tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,49 @@
+vco start-up from enable, loaded by the prescaler, started by its own seeded tank noise
+
+vsupply vdd 0 {vdd}
+
+* enable from a cmos driver
+ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
+ren en_source en 1k
+
+* prescaler dividing; lowest band, the slowest to grow
+vstart start_source 0 pwl(0 0 2n 0 2.2n {vdd})
+rstart start_source start 1k
+vband1 band1_source 0 {vdd}
+rband1 band1_source band1 1k
+vband0 band0_source 0 {vdd}
+rband0 band0_source band0 1k
+
+* the precharged filter holds vtune at vpre through r3
+vtune_source vtune_drive 0 {vdd - 0.6}
+rtune vtune_drive vtune 1.4k
+
+xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
+xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
+xcoil tank_p tank_n vdd coil
+xprescaler vdd 0 tank_p tank_n start idiv outp outn prescaler
+xload_outp outp 0 cparasitic C=20f
+xload_outn outn 0 cparasitic C=20f
+xlo_p tank_p 0 cap_cmim w=5.8u l=5.8u m=1
+xlo_n tank_n 0 cap_cmim w=5.8u l=5.8u m=1
+
+* mirror inputs of the blocks left out
+xconv_load iconv iconv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xcp_load icp icp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xamp_load iamp iamp 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+
+* devices are silent in transient, so the tank starts from a seeded sample of
+* its thermal noise, 4kT / 460 ohm up to 5 GHz; samples every 100 ps, because
+* each one is a breakpoint
+vkick kick 0 dc 0 trrandom(2 100p 0 1 0)
+bkick tank_p tank_n i = {sqrt(4 * 1.380649e-23 / 460 / 200p)} * sqrt(temper + 273.15) * v(kick)
+
+.save v(en) v(tank_p) v(tank_n)
+.control
+tran 10p 260n 0 10p
+let vd = v(tank_p) - v(tank_n)
+meas tran amplitude_v max vd from=220n to=260n
+wrdata vco_startup.txt v(en) vd
+.endc
+
+.end

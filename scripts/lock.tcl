@@ -1,0 +1,247 @@
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
+
+namespace eval lock {
+    variable target_hz 916.0e6
+    variable ref_hz 28.625e6
+    variable stop 2.0e-6
+    variable window {1.5e-6 2.0e-6}
+    variable tolerance_ppm 200.0
+    variable kick_until 250e-9
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# mean frequency from the first to the last rising zero crossing in the window
+proc lock::frequency {times values from to} {
+    set xs {}
+    set ys {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend xs $t
+            lappend ys $v
+        }
+    }
+    set edges [wave::crossings $xs $ys 0.0 rise]
+    if {[llength $edges] < 3} {
+        error "lock: [llength $edges] rising crossings between $from and $to s"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+proc lock::error_ppm {frequency target} {
+    return [expr {abs($frequency - $target) / $target * 1e6}]
+}
+
+# the time after which the frequency, averaged over each reference period,
+# stays within the tolerance until the end; the end itself if it never does
+proc lock::lock_time {times values target period tolerance_ppm} {
+    set edges [wave::crossings $times $values 0.0 rise]
+    if {[llength $edges] < 64} {
+        error "lock: only [llength $edges] cycles in the run"
+    }
+    set cycles [expr {int(round($target * $period))}]
+    set settled [lindex $times end]
+    set last [lindex $edges end]
+    for {set i [expr {[llength $edges] - 1 - $cycles}]} {$i >= 0} {incr i -$cycles} {
+        set first [lindex $edges $i]
+        set end [lindex $edges [expr {$i + $cycles}]]
+        set frequency [expr {$cycles / ($end - $first)}]
+        if {[error_ppm $frequency $target] > $tolerance_ppm} {
+            return $end
+        }
+        set settled $first
+    }
+    return $settled
+}
+
+proc lock::extremes {times values from} {
+    set low {}
+    set high {}
+    foreach t $times v $values {
+        if {$t < $from} continue
+        if {$low eq "" || $v < $low} { set low $v }
+        if {$high eq "" || $v > $high} { set high $v }
+    }
+    if {$low eq ""} {
+        error "lock: no sample after $from s"
+    }
+    return [list $low $high]
+}
+
+# trapezoidal mean over the window, for a non-uniform time grid
+proc lock::mean {times values from to} {
+    set area 0.0
+    set span 0.0
+    set t0 {}
+    foreach t $times v $values {
+        if {$t0 ne "" && $t > $from && $t0 < $to} {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t, $to)}]
+            if {$b > $a} {
+                set area [expr {$area + 0.5 * ($v0 + $v) * ($b - $a)}]
+                set span [expr {$span + $b - $a}]
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    if {$span < 0.5 * ($to - $from)} {
+        error "lock: the run does not cover $from to $to s"
+    }
+    return [expr {$area / $span}]
+}
+
+# largest reference sideband against the carrier, from a Hann-windowed
+# discrete Fourier sum at the three frequencies on a uniform resampling
+proc lock::spur_dbc {times values carrier offset from to {step 20e-12}} {
+    set samples {}
+    set index 0
+    set count [expr {int(($to - $from) / $step)}]
+    set n [llength $times]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$from + $k * $step}]
+        while {$index < $n - 2 && [lindex $times [expr {$index + 1}]] < $t} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend samples [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    if {$count < 100} {
+        error "lock: too short a window for a spectrum"
+    }
+    set powers {}
+    foreach frequency [list $carrier [expr {$carrier - $offset}] [expr {$carrier + $offset}]] {
+        set re 0.0
+        set im 0.0
+        set k 0
+        foreach sample $samples {
+            set hann [expr {0.5 - 0.5 * cos(2.0 * acos(-1) * $k / ($count - 1))}]
+            set phase [expr {2.0 * acos(-1) * $frequency * $k * $step}]
+            set re [expr {$re + $hann * $sample * cos($phase)}]
+            set im [expr {$im - $hann * $sample * sin($phase)}]
+            incr k
+        }
+        lappend powers [expr {$re * $re + $im * $im}]
+    }
+    set carrier_power [lindex $powers 0]
+    if {$carrier_power <= 0} {
+        error "lock: no carrier"
+    }
+    set spur [expr {max([lindex $powers 1], [lindex $powers 2])}]
+    if {$spur <= 0} {
+        set spur [expr {$carrier_power * 1e-20}]
+    }
+    return [expr {10.0 * log10($spur / $carrier_power)}]
+}
+
+# seeded gaussian current samples across the tank while the oscillator starts;
+# after kick_until the source is silent, so it sets no more breakpoints
+proc lock::kick {seed sigma step until} {
+    expr {srand($seed)}
+    set points {0 0}
+    for {set t $step} {$t < $until} {set t [expr {$t + $step}]} {
+        set u [expr {max(rand(), 1e-12)}]
+        set g [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+        lappend points [format %.4g $t] [format %.4g [expr {$sigma * $g}]]
+    }
+    lappend points [format %.4g $until] 0
+    return $points
+}
+
+proc lock::deck {path band seed} {
+    variable ref_hz
+    variable stop
+    variable kick_until
+    variable root
+    set period [expr {1.0 / $ref_hz}]
+    set step $vco::kick_step
+    set sigma [vco::kick_sigma [vco::setting SIGNOFF_TEMP 27] $vco::tank_ohm $step]
+    set kick [lock::kick $seed $sigma $step $kick_until]
+    set band1 [expr {$band >> 1 ? "{vdd}" : 0}]
+    set band0 [expr {$band & 1 ? "{vdd}" : 0}]
+    set handle [open $path w]
+    puts $handle "* hulver_pll from enable, band $band"
+    puts $handle ".include [vco::setting SIGNOFF_HEADER]"
+    puts $handle ".include [vco::setting SIGNOFF_NETLIST]"
+    puts $handle ".include [file join $root build netlist hulver_pll.spice]"
+    puts $handle [string map [list @PERIOD@ [format %.6g $period] @HIGH@ [format %.6g [expr {$period / 2 - 200e-12}]] \
+        @BAND1@ $band1 @BAND0@ $band0 @STOP@ $stop] {
+vsupply vdd 0 {vdd}
+* ref from 50 ohm with 200 ps edges; en rises just after a ref edge
+vref ref_source 0 pulse(0 {vdd} 0.3n 200p 200p @HIGH@ @PERIOD@)
+rref ref_source ref 50
+ven en_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
+ren en_source en 50
+vband1 band1_source 0 @BAND1@
+rband1 band1_source band1 1k
+vband0 band0_source 0 @BAND0@
+rband0 band0_source band0 1k
+xdut vdd 0 en ref band1 band0 lo_p lo_n hulver_pll
+* transmitter load
+xload_p lo_p 0 cap_cmim w=5.8e-6 l=5.8e-6
+xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
+    puts $handle "ikick lo_p lo_n pwl([join $kick { }])"
+    puts $handle ".tran 10p $stop 0 15p"
+    puts $handle ".control"
+    puts $handle "set num_threads=1"
+    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply)"
+    puts $handle "run"
+    puts $handle "let lo = v(lo_p) - v(lo_n)"
+    puts $handle "let idd = -i(vsupply)"
+    puts $handle "wrdata [file join [file dirname $path] loop.txt] lo v(xdut.vcp) v(xdut.vtune) idd"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+}
+
+proc lock::run {} {
+    variable target_hz
+    variable ref_hz
+    variable stop
+    variable window
+    variable tolerance_ppm
+    set folder [file join [vco::setting SIGNOFF_DIR] loop]
+    file mkdir $folder
+
+    # band search at this corner
+    lassign [vco::search lock_pick] band points
+    puts "band_pick = $band"
+
+    set deck [file join $folder run.sp]
+    set table [file join $folder loop.txt]
+    file delete $table
+    lock::deck $deck $band [vco::seed]
+    if {[catch {exec ngspice -b $deck >& [file join $folder run.log]} message]} {
+        error "lock: ngspice failed: $message"
+    }
+    set rows [wave::read_table $table {lo vcp vtune idd}]
+    if {[lindex $rows end 0] < $stop * 0.999} {
+        error "lock: the run stopped at [lindex $rows end 0] s"
+    }
+    set times [wave::column $rows 0]
+    set lo [wave::column $rows 1]
+    set vcp [wave::column $rows 2]
+    set vtune [wave::column $rows 3]
+    set idd [wave::column $rows 4]
+    lassign $window from to
+
+    set frequency [frequency $times $lo $from $to]
+    lassign [extremes $times $vcp 175e-9] vcp_min vcp_max
+    puts "freq_mhz = [format %.6f [expr {$frequency / 1e6}]]"
+    puts "freq_error_ppm = [format %.3f [error_ppm $frequency $target_hz]]"
+    puts "idd_ma = [format %.4f [expr {[mean $times $idd $from $to] * 1e3}]]"
+    puts "lock_time_us = [format %.4f [expr {[lock_time $times $lo $target_hz [expr {1.0 / $ref_hz}] $tolerance_ppm] * 1e6}]]"
+    puts "vtune_start_v = [format %.4f [lindex $vtune 0]]"
+    puts "vcp_min_v = [format %.4f $vcp_min]"
+    puts "vcp_max_v = [format %.4f $vcp_max]"
+    puts "spur_dbc = [format %.2f [spur_dbc $times $lo $frequency $ref_hz $from $to]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {lock::run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
