@@ -1,0 +1,45 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. scripts buffer_margin.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc table {name names} {
+    wave::read_table [file join $::cases $name] $names
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# loop gains 1000 / ((1 + s/10 kHz)(1 + s/p2)): p2 20 MHz gives 65.59 deg, p2 4 MHz gives 35.03 deg
+test buffer-1 {margin of a known two-pole loop} -body {
+    set run [lindex [buffer::runs [table buffer_ac_wide_then_narrow.txt {re im}]] 0]
+    near [buffer::phase_margin $run] 65.59 0.5
+} -result 1
+
+test buffer-2 {the worst run is found last} -body {
+    near [buffer::worst_margin [table buffer_ac_wide_then_narrow.txt {re im}]] 35.03 0.5
+} -result 1
+
+test buffer-3 {the worst run is found first} -body {
+    near [buffer::worst_margin [table buffer_ac_narrow_then_wide.txt {re im}]] 35.03 0.5
+} -result 1
+
+test buffer-4 {appended runs are split} -body {
+    llength [buffer::runs [table buffer_ac_narrow_then_wide.txt {re im}]]
+} -result 2
+
+test buffer-5 {a loop gain below 1 everywhere fails} -body {
+    buffer::worst_margin [table buffer_ac_low_gain.txt {re im}]
+} -returnCodes error -match glob -result {*never falls through 1*}
+
+test buffer-6 {the offset is the largest magnitude, whatever its sign} -body {
+    buffer::worst_offset [table buffer_dc_offsets.txt {offset}]
+} -result 0.0035
+
+test buffer-7 {a missing table fails} -body {
+    table no_such_table.txt {re im}
+} -returnCodes error -match glob -result {*no such file*}
+
+cleanupTests
