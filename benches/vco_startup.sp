@@ -2,12 +2,14 @@ vco start-up from enable, loaded by the prescaler, started by its own seeded tan
 
 vsupply vdd 0 {vdd}
 
-* enable from a cmos driver
-ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
+* enable from a cmos driver; an exponential edge and start held high, because
+* a pwl corner while the core is unbiased stopped ss and ff runs with
+* timestep too small
+ven en_source 0 exp(0 {vdd} 10n 60p 1 1n)
 ren en_source en 1k
 
 * prescaler dividing; lowest band, the slowest to grow
-vstart start_source 0 pwl(0 0 2n 0 2.2n {vdd})
+vstart start_source 0 {vdd}
 rstart start_source start 1k
 vband1 band1_source 0 {vdd}
 rband1 band1_source band1 1k

@@ -17,97 +17,200 @@ C {iopin.sym} -600 -330 0 0 {name=p10 lab=vpre}
 C {iopin.sym} -600 -300 0 0 {name=p11 lab=vcp}
 C {iopin.sym} -600 -270 0 0 {name=p12 lab=vc2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 270 0 0 {name=l1 lab=icp}
+C {lab_pin.sym} -380 270 0 1 {name=l1 lab=icp}
 C {lab_pin.sym} -420 300 0 0 {name=l2 lab=icp}
-C {lab_pin.sym} -380 330 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} -380 300 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} -380 330 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} -380 300 0 1 {name=l4 lab=vss}
 T {50 uA reference, 1/10 of the down source} -360 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -250 300 0 0 {name=M2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -230 270 0 0 {name=l5 lab=pref}
+C {lab_pin.sym} -230 270 0 1 {name=l5 lab=pref}
 C {lab_pin.sym} -270 300 0 0 {name=l6 lab=icp}
-C {lab_pin.sym} -230 330 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} -230 300 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} -230 330 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -230 300 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 -300 0 0 {name=M3 l=1u w=120u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -230 -330 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} -230 -330 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -270 -300 0 0 {name=l10 lab=pref}
-C {lab_pin.sym} -230 -270 0 0 {name=l11 lab=pref}
-C {lab_pin.sym} -230 -300 0 0 {name=l12 lab=vdd}
-T {20u fingers as the up source} -210 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M4 l=1u w=1140u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=pref}
-C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=psrc}
-C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vdd}
-T {57 fingers for 9.5x, which centres the mismatch over 0.3 to 0.85 V} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M5 l=4u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=nsrc}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=icp}
-C {lab_pin.sym} 20 330 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
-T {0.5 mA, L 4u for output resistance} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=M6 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -180 0 0 {name=l21 lab=psrc}
-C {lab_pin.sym} -120 -150 0 0 {name=l22 lab=up}
-C {lab_pin.sym} -80 -120 0 0 {name=l23 lab=idle}
-C {lab_pin.sym} -80 -150 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=M7 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -180 0 1 {name=l25 lab=psrc}
-C {lab_pin.sym} 80 -150 0 1 {name=l26 lab=upb}
-C {lab_pin.sym} 120 -120 0 1 {name=l27 lab=vcp}
-C {lab_pin.sym} 120 -150 0 1 {name=l28 lab=vdd}
-T {30 mV at 0.5 mA} 140 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 150 0 0 {name=M8 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 120 0 0 {name=l29 lab=idle}
-C {lab_pin.sym} -120 150 0 0 {name=l30 lab=dnb}
-C {lab_pin.sym} -80 180 0 0 {name=l31 lab=nsrc}
-C {lab_pin.sym} -80 150 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=M9 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 120 0 1 {name=l33 lab=vcp}
-C {lab_pin.sym} 80 150 0 1 {name=l34 lab=dn}
-C {lab_pin.sym} 120 180 0 1 {name=l35 lab=nsrc}
-C {lab_pin.sym} 120 150 0 1 {name=l36 lab=vss}
-T {20 mV at 0.5 mA} 140 100 0 0 0.2 0.2 {}
-C {code_shown.sym} -100 450 0 0 {name=s1 only_toplevel=false value="xamp vdd vss vcp idle iamp cp_amp"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -230 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 480 -200 0 1 {name=l38 lab=start}
-C {lab_pin.sym} 520 -170 0 1 {name=l39 lab=startb}
-C {lab_pin.sym} 520 -200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l41 lab=startb}
-C {lab_pin.sym} 480 200 0 1 {name=l42 lab=start}
-C {lab_pin.sym} 520 230 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 520 200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=M12 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 120 0 1 {name=l45 lab=vcp}
-C {lab_pin.sym} 680 150 0 1 {name=l46 lab=startb}
-C {lab_pin.sym} 720 180 0 1 {name=l47 lab=vpre}
-C {lab_pin.sym} 720 150 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=M13 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -180 0 1 {name=l49 lab=vpre}
-C {lab_pin.sym} 680 -150 0 1 {name=l50 lab=start}
-C {lab_pin.sym} 720 -120 0 1 {name=l51 lab=vcp}
-C {lab_pin.sym} 720 -150 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=M14 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 120 0 1 {name=l53 lab=vc2}
-C {lab_pin.sym} 880 150 0 1 {name=l54 lab=startb}
-C {lab_pin.sym} 920 180 0 1 {name=l55 lab=vpre}
-C {lab_pin.sym} 920 150 0 1 {name=l56 lab=vss}
-T {98 pF from 0 V to vpre in 80 ns} 940 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=M15 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -180 0 1 {name=l57 lab=vpre}
-C {lab_pin.sym} 880 -150 0 1 {name=l58 lab=start}
-C {lab_pin.sym} 920 -120 0 1 {name=l59 lab=vc2}
-C {lab_pin.sym} 920 -150 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l61 lab=vcp}
-C {lab_pin.sym} 300 30 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l63 lab=idle}
-C {lab_pin.sym} 400 30 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -300 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 -330 0 1 {name=l65 lab=psrc}
-C {lab_pin.sym} 300 -270 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 270 0 1 {name=l67 lab=nsrc}
-C {lab_pin.sym} 300 330 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} -230 -270 0 1 {name=l11 lab=pref}
+C {lab_pin.sym} -230 -300 0 1 {name=l12 lab=vdd}
+T {approximate pref, trimmed by the replica loop} -210 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 -300 0 0 {name=M16 l=1u w=120u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -30 -330 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} -70 -300 0 0 {name=l14 lab=pref}
+C {lab_pin.sym} -30 -270 0 1 {name=l15 lab=rp}
+C {lab_pin.sym} -30 -300 0 1 {name=l16 lab=vdd}
+T {1/10 of the up source} -10 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 -150 0 0 {name=M17 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -30 -180 0 1 {name=l17 lab=rp}
+C {lab_pin.sym} -70 -150 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} -30 -120 0 1 {name=l19 lab=rx}
+C {lab_pin.sym} -30 -150 0 1 {name=l20 lab=vdd}
+T {1/10 of the up switch} -10 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 150 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 120 0 1 {name=l21 lab=rx}
+C {lab_pin.sym} -70 150 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -30 180 0 1 {name=l23 lab=rn}
+C {lab_pin.sym} -30 150 0 1 {name=l24 lab=vss}
+T {1/10 of the down switch} -10 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 300 0 0 {name=M19 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 270 0 1 {name=l25 lab=rn}
+C {lab_pin.sym} -70 300 0 0 {name=l26 lab=icp}
+C {lab_pin.sym} -30 330 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} -30 300 0 1 {name=l28 lab=vss}
+T {1/10 of the down source} -10 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 50 0 0 0 {name=C5 w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 50 -30 0 1 {name=l29 lab=rx}
+C {lab_pin.sym} 50 30 0 1 {name=l30 lab=vss}
+T {dominant pole of the replica loop} 90 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 -300 0 0 {name=M4 l=1u w=1200u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 370 -330 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 330 -300 0 0 {name=l32 lab=pref}
+C {lab_pin.sym} 370 -270 0 1 {name=l33 lab=psrc}
+C {lab_pin.sym} 370 -300 0 1 {name=l34 lab=vdd}
+T {up source, 0.5 mA} 390 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 300 0 0 {name=M5 l=4u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 270 0 1 {name=l35 lab=nsrc}
+C {lab_pin.sym} 330 300 0 0 {name=l36 lab=icp}
+C {lab_pin.sym} 370 330 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 370 300 0 1 {name=l38 lab=vss}
+T {down source, 0.5 mA} 390 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=M6 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 -180 0 1 {name=l39 lab=psrc}
+C {lab_pin.sym} 230 -150 0 0 {name=l40 lab=up}
+C {lab_pin.sym} 270 -120 0 1 {name=l41 lab=idle}
+C {lab_pin.sym} 270 -150 0 1 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -150 0 0 {name=M7 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 -180 0 1 {name=l43 lab=psrc}
+C {lab_pin.sym} 430 -150 0 0 {name=l44 lab=upb}
+C {lab_pin.sym} 470 -120 0 1 {name=l45 lab=vcp}
+C {lab_pin.sym} 470 -150 0 1 {name=l46 lab=vdd}
+T {30 mV at 0.5 mA} 490 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 150 0 0 {name=M8 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 120 0 1 {name=l47 lab=idle}
+C {lab_pin.sym} 230 150 0 0 {name=l48 lab=dnb}
+C {lab_pin.sym} 270 180 0 1 {name=l49 lab=nsrc}
+C {lab_pin.sym} 270 150 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 150 0 0 {name=M9 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 120 0 1 {name=l51 lab=vcp}
+C {lab_pin.sym} 430 150 0 0 {name=l52 lab=dn}
+C {lab_pin.sym} 470 180 0 1 {name=l53 lab=nsrc}
+C {lab_pin.sym} 470 150 0 1 {name=l54 lab=vss}
+T {20 mV at 0.5 mA} 490 100 0 0 0.2 0.2 {}
+C {code_shown.sym} 250 450 0 0 {name=s1 only_toplevel=false value="xamp vdd vss vcp idle iamp cp_amp"}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l55 lab=vcp}
+C {lab_pin.sym} 600 30 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 1 {name=l57 lab=idle}
+C {lab_pin.sym} 700 30 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -300 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 1 {name=l59 lab=psrc}
+C {lab_pin.sym} 600 -270 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 270 0 1 {name=l61 lab=nsrc}
+C {lab_pin.sym} 600 330 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 150 0 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 150 -30 0 1 {name=l63 lab=rx}
+C {lab_pin.sym} 150 30 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 880 -200 0 0 {name=l66 lab=start}
+C {lab_pin.sym} 920 -170 0 1 {name=l67 lab=startb}
+C {lab_pin.sym} 920 -200 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l69 lab=startb}
+C {lab_pin.sym} 880 200 0 0 {name=l70 lab=start}
+C {lab_pin.sym} 920 230 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 920 200 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M12 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 120 0 1 {name=l73 lab=vcp}
+C {lab_pin.sym} 1080 150 0 0 {name=l74 lab=startb}
+C {lab_pin.sym} 1120 180 0 1 {name=l75 lab=vpre}
+C {lab_pin.sym} 1120 150 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=M13 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -180 0 1 {name=l77 lab=vpre}
+C {lab_pin.sym} 1080 -150 0 0 {name=l78 lab=start}
+C {lab_pin.sym} 1120 -120 0 1 {name=l79 lab=vcp}
+C {lab_pin.sym} 1120 -150 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=M14 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 120 0 1 {name=l81 lab=vc2}
+C {lab_pin.sym} 1280 150 0 0 {name=l82 lab=startb}
+C {lab_pin.sym} 1320 180 0 1 {name=l83 lab=vpre}
+C {lab_pin.sym} 1320 150 0 1 {name=l84 lab=vss}
+T {98 pF from 0 V to vpre in 80 ns} 1340 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M15 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 1 {name=l85 lab=vpre}
+C {lab_pin.sym} 1280 -150 0 0 {name=l86 lab=start}
+C {lab_pin.sym} 1320 -120 0 1 {name=l87 lab=vc2}
+C {lab_pin.sym} 1320 -150 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 1000 0 0 {name=M20 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 970 0 1 {name=l89 lab=ntail}
+C {lab_pin.sym} -920 1000 0 0 {name=l90 lab=iamp}
+C {lab_pin.sym} -880 1030 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} -880 1000 0 1 {name=l92 lab=vss}
+T {nmos pair tail} -860 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 850 0 0 {name=M21 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 820 0 1 {name=l93 lab=pref}
+C {lab_pin.sym} -1020 850 0 0 {name=l94 lab=vcp}
+C {lab_pin.sym} -980 880 0 1 {name=l95 lab=ntail}
+C {lab_pin.sym} -980 850 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 850 0 0 {name=M22 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 820 0 1 {name=l97 lab=sumq}
+C {lab_pin.sym} -820 850 0 0 {name=l98 lab=rx}
+C {lab_pin.sym} -780 880 0 1 {name=l99 lab=ntail}
+C {lab_pin.sym} -780 850 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 600 0 0 {name=M23 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 570 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} -820 600 0 0 {name=l102 lab=sumq}
+C {lab_pin.sym} -780 630 0 1 {name=l103 lab=sumq}
+C {lab_pin.sym} -780 600 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -650 600 0 0 {name=M24 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -630 570 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} -670 600 0 0 {name=l106 lab=sumq}
+C {lab_pin.sym} -630 630 0 1 {name=l107 lab=pref}
+C {lab_pin.sym} -630 600 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1000 0 0 {name=M25 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 970 0 1 {name=l109 lab=pbias}
+C {lab_pin.sym} -520 1000 0 0 {name=l110 lab=iamp}
+C {lab_pin.sym} -480 1030 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} -480 1000 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 600 0 0 {name=M26 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 570 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} -520 600 0 0 {name=l114 lab=pbias}
+C {lab_pin.sym} -480 630 0 1 {name=l115 lab=pbias}
+C {lab_pin.sym} -480 600 0 1 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -350 600 0 0 {name=M27 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 570 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} -370 600 0 0 {name=l118 lab=pbias}
+C {lab_pin.sym} -330 630 0 1 {name=l119 lab=ptail}
+C {lab_pin.sym} -330 600 0 1 {name=l120 lab=vdd}
+T {pmos pair tail} -310 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 750 0 0 {name=M28 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 720 0 1 {name=l121 lab=ptail}
+C {lab_pin.sym} -420 750 0 0 {name=l122 lab=rx}
+C {lab_pin.sym} -380 780 0 1 {name=l123 lab=sum1}
+C {lab_pin.sym} -380 750 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 750 0 0 {name=M29 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -230 720 0 1 {name=l125 lab=ptail}
+C {lab_pin.sym} -270 750 0 0 {name=l126 lab=vcp}
+C {lab_pin.sym} -230 780 0 1 {name=l127 lab=sum2}
+C {lab_pin.sym} -230 750 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1000 0 0 {name=M30 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 970 0 1 {name=l129 lab=sum1}
+C {lab_pin.sym} -420 1000 0 0 {name=l130 lab=sum1}
+C {lab_pin.sym} -380 1030 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} -380 1000 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1150 0 0 {name=M31 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1120 0 1 {name=l133 lab=pref}
+C {lab_pin.sym} -320 1150 0 0 {name=l134 lab=sum1}
+C {lab_pin.sym} -280 1180 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} -280 1150 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 1000 0 0 {name=M32 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -230 970 0 1 {name=l137 lab=sum2}
+C {lab_pin.sym} -270 1000 0 0 {name=l138 lab=sum2}
+C {lab_pin.sym} -230 1030 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} -230 1000 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 1150 0 0 {name=M33 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 1120 0 1 {name=l141 lab=sumq}
+C {lab_pin.sym} -170 1150 0 0 {name=l142 lab=sum2}
+C {lab_pin.sym} -130 1180 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} -130 1150 0 1 {name=l144 lab=vss}

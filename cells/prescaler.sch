@@ -215,7 +215,7 @@ C {lab_pin.sym} 1000 1400 0 0 {name=l124 lab=vbt}
 C {lab_pin.sym} 1040 1430 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1040 1400 0 1 {name=l126 lab=vss}
 T {sinks one latch current} 1060 1438 0 0 0.2 0.2 {}
-T {stage 2 clock coupling and reset offsets} -40 1505 0 0 0.3 0.3 {}
+T {stage 2 clock coupling and reset offsets, from the tail bias so that they are off with the bias} -40 1505 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cc2_p w=13e-6 l=13e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l127 lab=b1p}
 C {lab_pin.sym} 0 1630 0 1 {name=l128 lab=g2p}
@@ -232,188 +232,204 @@ C {sg13g2_pr/rppd.sym} 1020 1600 0 0 {name=Rb2_n w=0.5e-6 l=38e-6 b=0 m=1 model=
 C {lab_pin.sym} 1020 1570 0 1 {name=l133 lab=g2n}
 C {lab_pin.sym} 1020 1630 0 1 {name=l134 lab=idiv}
 T {as Rb2_p} 1060 1638 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1600 0 0 {name=Mo2_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1570 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1340 1600 0 0 {name=l136 lab=start}
-C {lab_pin.sym} 1380 1630 0 1 {name=l137 lab=o2p}
-C {lab_pin.sym} 1380 1600 0 1 {name=l138 lab=vdd}
-T {offset source, on while start is low} 1400 1638 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 1600 0 0 {name=Ro2_p w=0.5e-6 l=10e-6 b=0 m=1 model=rhigh spiceprefix=X body=vss}
-C {lab_pin.sym} 1700 1570 0 1 {name=l139 lab=o2p}
-C {lab_pin.sym} 1700 1630 0 1 {name=l140 lab=g2p}
-T {lifts g2p about 0.17 V over Rb2_p} 1740 1638 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1600 0 0 {name=Mo2_ref w=0.5u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1570 0 1 {name=l135 lab=o2d}
+C {lab_pin.sym} 1340 1600 0 0 {name=l136 lab=vbt}
+C {lab_pin.sym} 1380 1630 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1380 1600 0 1 {name=l138 lab=vss}
+T {a fifth of Mdiode, 10 uA} 1400 1638 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1600 0 0 {name=Mo2_d w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 1680 1600 0 0 {name=l140 lab=o2d}
+C {lab_pin.sym} 1720 1630 0 1 {name=l141 lab=o2d}
+C {lab_pin.sym} 1720 1600 0 1 {name=l142 lab=vdd}
+T {turns the offset current to a source} 1740 1638 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1600 0 0 {name=Mo2_src w=1.7u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 1570 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 2020 1600 0 0 {name=l144 lab=o2d}
+C {lab_pin.sym} 2060 1630 0 1 {name=l145 lab=o2s}
+C {lab_pin.sym} 2060 1600 0 1 {name=l146 lab=vdd}
+T {8.5 uA, lifts g2p 0.17 V over Rb2_p} 2080 1638 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 1600 0 0 {name=Mo2_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 1570 0 1 {name=l147 lab=o2s}
+C {lab_pin.sym} 2360 1600 0 0 {name=l148 lab=start}
+C {lab_pin.sym} 2400 1630 0 1 {name=l149 lab=g2p}
+C {lab_pin.sym} 2400 1600 0 1 {name=l150 lab=vdd}
+T {on while start is low} 2420 1638 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mo2_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l141 lab=o2n}
-C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=startb}
-C {lab_pin.sym} 20 1830 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l144 lab=vss}
-T {offset sink, on while start is low} 40 1838 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 340 1800 0 0 {name=Ro2_n w=0.5e-6 l=17e-6 b=0 m=1 model=rhigh spiceprefix=X body=vss}
-C {lab_pin.sym} 340 1770 0 1 {name=l145 lab=g2n}
-C {lab_pin.sym} 340 1830 0 1 {name=l146 lab=o2n}
-T {lowers g2n about 0.2 V over Rb2_n} 380 1838 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1770 0 1 {name=l151 lab=g2n}
+C {lab_pin.sym} -20 1800 0 0 {name=l152 lab=startb}
+C {lab_pin.sym} 20 1830 0 1 {name=l153 lab=o2k}
+C {lab_pin.sym} 20 1800 0 1 {name=l154 lab=vss}
+T {on while start is low} 40 1838 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1800 0 0 {name=Mo2_snk w=0.5u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 1770 0 1 {name=l155 lab=o2k}
+C {lab_pin.sym} 320 1800 0 0 {name=l156 lab=vbt}
+C {lab_pin.sym} 360 1830 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 360 1800 0 1 {name=l158 lab=vss}
+T {10 uA, lowers g2n 0.2 V over Rb2_n} 380 1838 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 680 1800 0 0 {name=Cw2_p C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 680 1770 0 1 {name=l147 lab=g2p}
-C {lab_pin.sym} 680 1830 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 680 1770 0 1 {name=l159 lab=g2p}
+C {lab_pin.sym} 680 1830 0 1 {name=l160 lab=vss}
 T {clock wiring} 720 1838 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1020 1800 0 0 {name=Cw2_n C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1020 1770 0 1 {name=l149 lab=g2n}
-C {lab_pin.sym} 1020 1830 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 1020 1770 0 1 {name=l161 lab=g2n}
+C {lab_pin.sym} 1020 1830 0 1 {name=l162 lab=vss}
 T {clock wiring} 1060 1838 0 0 0.2 0.2 {}
 T {stage 2 master latch} -40 1905 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=Rl2a_p w=1e-6 l=6.1e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 1970 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 0 2030 0 1 {name=l152 lab=a2p}
+C {lab_pin.sym} 0 1970 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 0 2030 0 1 {name=l164 lab=a2p}
 T {1.6 kohm, 0.3 V swing at 0.2 mA} 40 2038 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2000 0 0 {name=Rl2a_n w=1e-6 l=6.1e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 340 1970 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 340 2030 0 1 {name=l154 lab=a2n}
+C {lab_pin.sym} 340 1970 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 340 2030 0 1 {name=l166 lab=a2n}
 T {as Rl2a_p} 380 2038 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2000 0 0 {name=Mt2a_1 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1970 0 1 {name=l155 lab=a2n}
-C {lab_pin.sym} 660 2000 0 0 {name=l156 lab=outn}
-C {lab_pin.sym} 700 2030 0 1 {name=l157 lab=t2a}
-C {lab_pin.sym} 700 2000 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 700 1970 0 1 {name=l167 lab=a2n}
+C {lab_pin.sym} 660 2000 0 0 {name=l168 lab=outn}
+C {lab_pin.sym} 700 2030 0 1 {name=l169 lab=t2a}
+C {lab_pin.sym} 700 2000 0 1 {name=l170 lab=vss}
 T {tracking pair} 720 2038 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2000 0 0 {name=Mt2a_2 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1970 0 1 {name=l159 lab=a2p}
-C {lab_pin.sym} 1000 2000 0 0 {name=l160 lab=outp}
-C {lab_pin.sym} 1040 2030 0 1 {name=l161 lab=t2a}
-C {lab_pin.sym} 1040 2000 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 1040 1970 0 1 {name=l171 lab=a2p}
+C {lab_pin.sym} 1000 2000 0 0 {name=l172 lab=outp}
+C {lab_pin.sym} 1040 2030 0 1 {name=l173 lab=t2a}
+C {lab_pin.sym} 1040 2000 0 1 {name=l174 lab=vss}
 T {tracking pair} 1060 2038 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=Mh2a_1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1970 0 1 {name=l163 lab=a2n}
-C {lab_pin.sym} 1340 2000 0 0 {name=l164 lab=a2p}
-C {lab_pin.sym} 1380 2030 0 1 {name=l165 lab=h2a}
-C {lab_pin.sym} 1380 2000 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 1380 1970 0 1 {name=l175 lab=a2n}
+C {lab_pin.sym} 1340 2000 0 0 {name=l176 lab=a2p}
+C {lab_pin.sym} 1380 2030 0 1 {name=l177 lab=h2a}
+C {lab_pin.sym} 1380 2000 0 1 {name=l178 lab=vss}
 T {wide holding pair keeps gain above 1 on a weak clock} 1400 2038 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2000 0 0 {name=Mh2a_2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1970 0 1 {name=l167 lab=a2p}
-C {lab_pin.sym} 1680 2000 0 0 {name=l168 lab=a2n}
-C {lab_pin.sym} 1720 2030 0 1 {name=l169 lab=h2a}
-C {lab_pin.sym} 1720 2000 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 1720 1970 0 1 {name=l179 lab=a2p}
+C {lab_pin.sym} 1680 2000 0 0 {name=l180 lab=a2n}
+C {lab_pin.sym} 1720 2030 0 1 {name=l181 lab=h2a}
+C {lab_pin.sym} 1720 2000 0 1 {name=l182 lab=vss}
 T {holding pair} 1740 2038 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=Mc2a_1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l171 lab=t2a}
-C {lab_pin.sym} -20 2200 0 0 {name=l172 lab=g2p}
-C {lab_pin.sym} 20 2230 0 1 {name=l173 lab=s2a}
-C {lab_pin.sym} 20 2200 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 20 2170 0 1 {name=l183 lab=t2a}
+C {lab_pin.sym} -20 2200 0 0 {name=l184 lab=g2p}
+C {lab_pin.sym} 20 2230 0 1 {name=l185 lab=s2a}
+C {lab_pin.sym} 20 2200 0 1 {name=l186 lab=vss}
 T {clock pair} 40 2238 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=Mc2a_2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 2170 0 1 {name=l175 lab=h2a}
-C {lab_pin.sym} 320 2200 0 0 {name=l176 lab=g2n}
-C {lab_pin.sym} 360 2230 0 1 {name=l177 lab=s2a}
-C {lab_pin.sym} 360 2200 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 360 2170 0 1 {name=l187 lab=h2a}
+C {lab_pin.sym} 320 2200 0 0 {name=l188 lab=g2n}
+C {lab_pin.sym} 360 2230 0 1 {name=l189 lab=s2a}
+C {lab_pin.sym} 360 2200 0 1 {name=l190 lab=vss}
 T {clock pair} 380 2238 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2200 0 0 {name=Mf2a w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2170 0 1 {name=l179 lab=s2a}
-C {lab_pin.sym} 660 2200 0 0 {name=l180 lab=start}
-C {lab_pin.sym} 700 2230 0 1 {name=l181 lab=tl2a}
-C {lab_pin.sym} 700 2200 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 700 2170 0 1 {name=l191 lab=s2a}
+C {lab_pin.sym} 660 2200 0 0 {name=l192 lab=start}
+C {lab_pin.sym} 700 2230 0 1 {name=l193 lab=tl2a}
+C {lab_pin.sym} 700 2200 0 1 {name=l194 lab=vss}
 T {footer} 720 2238 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2200 0 0 {name=Mtl2a w=10u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2170 0 1 {name=l183 lab=tl2a}
-C {lab_pin.sym} 1000 2200 0 0 {name=l184 lab=vbt}
-C {lab_pin.sym} 1040 2230 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 1040 2200 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 1040 2170 0 1 {name=l195 lab=tl2a}
+C {lab_pin.sym} 1000 2200 0 0 {name=l196 lab=vbt}
+C {lab_pin.sym} 1040 2230 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 1040 2200 0 1 {name=l198 lab=vss}
 T {4 x Mdiode, 0.2 mA} 1060 2238 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1360 2200 0 0 {name=Cw2a_p C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 2170 0 1 {name=l187 lab=a2p}
-C {lab_pin.sym} 1360 2230 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 1360 2170 0 1 {name=l199 lab=a2p}
+C {lab_pin.sym} 1360 2230 0 1 {name=l200 lab=vss}
 T {latch wiring} 1400 2238 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 2200 0 0 {name=Cw2a_n C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 2170 0 1 {name=l189 lab=a2n}
-C {lab_pin.sym} 1700 2230 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 1700 2170 0 1 {name=l201 lab=a2n}
+C {lab_pin.sym} 1700 2230 0 1 {name=l202 lab=vss}
 T {latch wiring} 1740 2238 0 0 0.2 0.2 {}
 T {stage 2 slave latch} -40 2305 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=Rl2b_p w=1e-6 l=6.1e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 2370 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 0 2430 0 1 {name=l192 lab=outp}
+C {lab_pin.sym} 0 2370 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 0 2430 0 1 {name=l204 lab=outp}
 T {as Rl2a_p} 40 2438 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2400 0 0 {name=Rl2b_n w=1e-6 l=6.1e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 340 2370 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} 340 2430 0 1 {name=l194 lab=outn}
+C {lab_pin.sym} 340 2370 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 340 2430 0 1 {name=l206 lab=outn}
 T {as Rl2a_p} 380 2438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=Mt2b_1 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2370 0 1 {name=l195 lab=outn}
-C {lab_pin.sym} 660 2400 0 0 {name=l196 lab=a2p}
-C {lab_pin.sym} 700 2430 0 1 {name=l197 lab=t2b}
-C {lab_pin.sym} 700 2400 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 700 2370 0 1 {name=l207 lab=outn}
+C {lab_pin.sym} 660 2400 0 0 {name=l208 lab=a2p}
+C {lab_pin.sym} 700 2430 0 1 {name=l209 lab=t2b}
+C {lab_pin.sym} 700 2400 0 1 {name=l210 lab=vss}
 T {tracking pair} 720 2438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2400 0 0 {name=Mt2b_2 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2370 0 1 {name=l199 lab=outp}
-C {lab_pin.sym} 1000 2400 0 0 {name=l200 lab=a2n}
-C {lab_pin.sym} 1040 2430 0 1 {name=l201 lab=t2b}
-C {lab_pin.sym} 1040 2400 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 1040 2370 0 1 {name=l211 lab=outp}
+C {lab_pin.sym} 1000 2400 0 0 {name=l212 lab=a2n}
+C {lab_pin.sym} 1040 2430 0 1 {name=l213 lab=t2b}
+C {lab_pin.sym} 1040 2400 0 1 {name=l214 lab=vss}
 T {tracking pair} 1060 2438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2400 0 0 {name=Mh2b_1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2370 0 1 {name=l203 lab=outn}
-C {lab_pin.sym} 1340 2400 0 0 {name=l204 lab=outp}
-C {lab_pin.sym} 1380 2430 0 1 {name=l205 lab=h2b}
-C {lab_pin.sym} 1380 2400 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 1380 2370 0 1 {name=l215 lab=outn}
+C {lab_pin.sym} 1340 2400 0 0 {name=l216 lab=outp}
+C {lab_pin.sym} 1380 2430 0 1 {name=l217 lab=h2b}
+C {lab_pin.sym} 1380 2400 0 1 {name=l218 lab=vss}
 T {holding pair} 1400 2438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2400 0 0 {name=Mh2b_2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2370 0 1 {name=l207 lab=outp}
-C {lab_pin.sym} 1680 2400 0 0 {name=l208 lab=outn}
-C {lab_pin.sym} 1720 2430 0 1 {name=l209 lab=h2b}
-C {lab_pin.sym} 1720 2400 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1720 2370 0 1 {name=l219 lab=outp}
+C {lab_pin.sym} 1680 2400 0 0 {name=l220 lab=outn}
+C {lab_pin.sym} 1720 2430 0 1 {name=l221 lab=h2b}
+C {lab_pin.sym} 1720 2400 0 1 {name=l222 lab=vss}
 T {holding pair} 1740 2438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=Mc2b_1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l211 lab=t2b}
-C {lab_pin.sym} -20 2600 0 0 {name=l212 lab=g2n}
-C {lab_pin.sym} 20 2630 0 1 {name=l213 lab=s2b}
-C {lab_pin.sym} 20 2600 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 20 2570 0 1 {name=l223 lab=t2b}
+C {lab_pin.sym} -20 2600 0 0 {name=l224 lab=g2n}
+C {lab_pin.sym} 20 2630 0 1 {name=l225 lab=s2b}
+C {lab_pin.sym} 20 2600 0 1 {name=l226 lab=vss}
 T {clock pair, opposite phase} 40 2638 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2600 0 0 {name=Mc2b_2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 2570 0 1 {name=l215 lab=h2b}
-C {lab_pin.sym} 320 2600 0 0 {name=l216 lab=g2p}
-C {lab_pin.sym} 360 2630 0 1 {name=l217 lab=s2b}
-C {lab_pin.sym} 360 2600 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 360 2570 0 1 {name=l227 lab=h2b}
+C {lab_pin.sym} 320 2600 0 0 {name=l228 lab=g2p}
+C {lab_pin.sym} 360 2630 0 1 {name=l229 lab=s2b}
+C {lab_pin.sym} 360 2600 0 1 {name=l230 lab=vss}
 T {clock pair} 380 2638 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2600 0 0 {name=Mf2b w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2570 0 1 {name=l219 lab=s2b}
-C {lab_pin.sym} 660 2600 0 0 {name=l220 lab=start}
-C {lab_pin.sym} 700 2630 0 1 {name=l221 lab=tl2b}
-C {lab_pin.sym} 700 2600 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 700 2570 0 1 {name=l231 lab=s2b}
+C {lab_pin.sym} 660 2600 0 0 {name=l232 lab=start}
+C {lab_pin.sym} 700 2630 0 1 {name=l233 lab=tl2b}
+C {lab_pin.sym} 700 2600 0 1 {name=l234 lab=vss}
 T {footer} 720 2638 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2600 0 0 {name=Mtl2b w=10u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2570 0 1 {name=l223 lab=tl2b}
-C {lab_pin.sym} 1000 2600 0 0 {name=l224 lab=vbt}
-C {lab_pin.sym} 1040 2630 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 1040 2600 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1040 2570 0 1 {name=l235 lab=tl2b}
+C {lab_pin.sym} 1000 2600 0 0 {name=l236 lab=vbt}
+C {lab_pin.sym} 1040 2630 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 1040 2600 0 1 {name=l238 lab=vss}
 T {0.2 mA} 1060 2638 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1360 2600 0 0 {name=Cw2b_p C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 2570 0 1 {name=l227 lab=outp}
-C {lab_pin.sym} 1360 2630 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 1360 2570 0 1 {name=l239 lab=outp}
+C {lab_pin.sym} 1360 2630 0 1 {name=l240 lab=vss}
 T {output wiring} 1400 2638 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 2600 0 0 {name=Cw2b_n C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 2570 0 1 {name=l229 lab=outn}
-C {lab_pin.sym} 1700 2630 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 1700 2570 0 1 {name=l241 lab=outn}
+C {lab_pin.sym} 1700 2630 0 1 {name=l242 lab=vss}
 T {output wiring} 1740 2638 0 0 0.2 0.2 {}
 T {stage 2 reset, master low and slave high} -40 2705 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=Ms2a w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 1 {name=l231 lab=a2p}
-C {lab_pin.sym} -20 2800 0 0 {name=l232 lab=startb}
-C {lab_pin.sym} 20 2830 0 1 {name=l233 lab=k2a}
-C {lab_pin.sym} 20 2800 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 20 2770 0 1 {name=l243 lab=a2p}
+C {lab_pin.sym} -20 2800 0 0 {name=l244 lab=startb}
+C {lab_pin.sym} 20 2830 0 1 {name=l245 lab=k2a}
+C {lab_pin.sym} 20 2800 0 1 {name=l246 lab=vss}
 T {reset switch} 40 2838 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2800 0 0 {name=Mk2a w=10u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 2770 0 1 {name=l235 lab=k2a}
-C {lab_pin.sym} 320 2800 0 0 {name=l236 lab=vbt}
-C {lab_pin.sym} 360 2830 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 360 2800 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 360 2770 0 1 {name=l247 lab=k2a}
+C {lab_pin.sym} 320 2800 0 0 {name=l248 lab=vbt}
+C {lab_pin.sym} 360 2830 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 360 2800 0 1 {name=l250 lab=vss}
 T {sinks one latch current} 380 2838 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2800 0 0 {name=Ms2b w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2770 0 1 {name=l239 lab=outn}
-C {lab_pin.sym} 660 2800 0 0 {name=l240 lab=startb}
-C {lab_pin.sym} 700 2830 0 1 {name=l241 lab=k2b}
-C {lab_pin.sym} 700 2800 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 700 2770 0 1 {name=l251 lab=outn}
+C {lab_pin.sym} 660 2800 0 0 {name=l252 lab=startb}
+C {lab_pin.sym} 700 2830 0 1 {name=l253 lab=k2b}
+C {lab_pin.sym} 700 2800 0 1 {name=l254 lab=vss}
 T {reset switch} 720 2838 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2800 0 0 {name=Mk2b w=10u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2770 0 1 {name=l243 lab=k2b}
-C {lab_pin.sym} 1000 2800 0 0 {name=l244 lab=vbt}
-C {lab_pin.sym} 1040 2830 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 1040 2800 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1040 2770 0 1 {name=l255 lab=k2b}
+C {lab_pin.sym} 1000 2800 0 0 {name=l256 lab=vbt}
+C {lab_pin.sym} 1040 2830 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 1040 2800 0 1 {name=l258 lab=vss}
 T {sinks one latch current} 1060 2838 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -410 0 0 {name=p2 lab=vss}

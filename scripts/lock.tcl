@@ -234,6 +234,7 @@ proc lock::run {} {
     puts "idd_ma = [format %.4f [expr {[mean $times $idd $from $to] * 1e3}]]"
     puts "lock_time_us = [format %.4f [expr {[lock_time $times $lo $target_hz [expr {1.0 / $ref_hz}] $tolerance_ppm] * 1e6}]]"
     puts "vtune_start_v = [format %.4f [lindex $vtune 0]]"
+    puts "standby_ua = [format %.3f [expr {[lindex $idd 0] * 1e6}]]"
     puts "vcp_min_v = [format %.4f $vcp_min]"
     puts "vcp_max_v = [format %.4f $vcp_max]"
     puts "spur_dbc = [format %.2f [spur_dbc $times $lo $frequency $ref_hz $from $to]]"

@@ -18,7 +18,8 @@ proc wave::read_table {path {names {}}} {
         if {$line eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # string is double takes nan and inf, which would pass every comparison
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
                 close $handle
                 error "wave: $path: not a number '$field'"
             }

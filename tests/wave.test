@@ -20,6 +20,10 @@ test wave-4 {garbled table fails} -body {
     wave::read_table [file join $cases wave_garbled.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
+test wave-6 {a nan in a table fails} -body {
+    wave::read_table [file join $cases wave_nan.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
 test wave-5 {missing table fails} -body {
     wave::read_table [file join $cases no_such_table.txt]
 } -returnCodes error -match glob -result {*no such file*}

@@ -1,0 +1,37 @@
+* filter precharge from 0 V after a cold supply
+vsupply vdd 0 {vdd}
+ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
+ren en_source en 50
+vband1 band1_source 0 {vdd}
+rband1 band1_source band1 1k
+vband0 band0_source 0 0
+rband0 band0_source band0 1k
+xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
+xvco vdd 0 lo_p lo_n vtune band1 band0 ivco vco_core
+xcoil lo_p lo_n vdd coil
+xpre vdd 0 lo_p lo_n start idiv div_p div_n prescaler
+xconv vdd 0 div_p div_n iconv clk cml2cmos
+* pfd held idle by start, as in the top level
+vstart start 0 0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
+xfilter vcp vc2 vtune 0 loop_filter
+* the standby source has charged the filter only this far when en rises
+.ic v(vcp)=0.1 v(vc2)=0.1 v(vtune)=0.1
+.tran 100p 150n 0 100p
+.control
+set num_threads=1
+run
+meas tran supply_v find v(vdd) at=140n
+let target = supply_v - 0.6
+meas tran vpre_v find v(vpre) at=140n
+meas tran vcp_v find v(vcp) at=140n
+meas tran vc2_v find v(vc2) at=140n
+meas tran vtune_v find v(vtune) at=140n
+let worst = max(max(abs(vcp_v - target), abs(vc2_v - target)), abs(vtune_v - target)) * 1e3
+echo "start_error_mv = $&worst"
+.endc
+.end

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
+worst corner. The table keeps each fault that was shown, with its failing case, how serious it is,
+the fix, and the bench or run that covers it. Benches run at all five locked corners in
+``signoff run signoff/hulver.toml``; where a row is still open, signoff/pending says so with its
+best figure.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The VCO's tuning input sat behind R3 as part of C3 and pulled the C1 pole down to about
+       1.6 fc; with the T/2 sampling delay the margin came to 33.7 degrees at tt.
+     - serious
+     - The tuning input is C3 and counts against C1. Icp 0.5 mA, Kvco 150 MHz/V at lock, fc
+       1.6 MHz, C2/C1 about 20, R3 pole at 16 fc or above, about 104 pF of cap_cmim in all.
+     - ``loop`` bench (row phase_margin), printing fc_mhz and gain_ratio.
+   * - R2
+     - Icp from a constant-gm reference goes as 1/(beta R^2); with the Kvco spread the product
+       Icp Kvco spans 0.4 to 2.5 of nominal, and at fast the margin falls to 27 to 35 degrees.
+     - serious
+     - Every bias current is a temperature-flat voltage over an rppd of R2's kind (bias cell), so
+       Icp R2 holds; vpre follows vdd - 0.6 V, so the varactor bias at lock is the same at every
+       supply.
+     - ``cp`` bench (icp_ua), ``tune`` bench (kvco_mhz_per_v), ``loop`` bench (gain_ratio).
+   * - R3
+     - A start 20 MHz and 4.4 ns off leaves a mean error of 263 to 461 ppm over 1.5 to 2.0 us at
+       the slow passive corner.
+     - serious
+     - The prescaler and counter are held in reset and released by a start timer on ref (fifth
+       ref edge after en), so the first fb edge comes within one VCO cycle; bands are about 20 MHz
+       apart (vco_core band bank).
+     - ``lock`` bench at every corner (rows lock_typical and lock); the model's sweep of start
+       errors waits for the loop model.
+   * - R4
+     - The first pulses drive vcp from -0.09 to 1.18 V, past the pump's compliance.
+     - serious
+     - The start errors of R3; pump, buffer and tuning curve characterised from 0 V to vdd.
+     - ``lock`` bench prints vcp_min_v and vcp_max_v after start; ``tune`` sweeps 0 V to vdd;
+       the model's pump limit waits for the loop model (row model_agreement).
+   * - R5
+     - Three corners cancel the worst case of tuning coverage: at cap wcs with ff and 1.32 V the
+       top band ends below 945 MHz, at cap bcs with ss and 1.08 V the bottom band starts above
+       890 MHz.
+     - serious
+     - Two more locked corners (fast_mos_slow_rc, slow_mos_fast_rc); bands span about 840 to
+       1000 MHz at tt.
+     - ``tune`` bench (row tuning_range) at all five corners.
+   * - R6
+     - An NMOS or PMOS input pair alone leaves cp_amp a dead band from 0.46 to 0.65 V at 1.08 V,
+       ss, -20 C.
+     - serious
+     - Complementary input pairs in weak inversion, summed through mirrors (cp_amp).
+     - ``buffer`` bench (offset_mv over 0.3 to 0.85 V) and ``cp`` bench at the slow corners.
+   * - R7
+     - With en low every bias current is off, so the filter drifts with leakage and a start from
+       0 V is 75 MHz off.
+     - serious
+     - A standby source of at most 2 uA holds vpre while en is low (bias cell).
+     - ``lock`` bench from the en-low operating point (vtune_start_v, standby_ua);
+       ``bias_startup`` (standby_ua).
+   * - R8
+     - The buffer bench left out the pump that sets the amplifier's output pole, and bias_startup
+       left out the mirror gates and the filter.
+     - serious
+     - The buffer bench holds cp; bias_startup holds every biased cell and the filter.
+     - ``buffer`` and ``bias_startup`` benches.
+   * - R9
+     - The whole loop with the counter's cells is about 500 MOS, so a 2.0 us run exceeds the
+       default 30 minutes.
+     - minor
+     - The lock bench may take 60 minutes; its CPU time at tt is recorded in the README.
+     - ``lock`` bench.
+   * - R10
+     - The phase-noise budget quoted 27 C only.
+     - minor
+     - The budget gives -125.9 dBc/Hz at 85 C.
+     - ``phase_noise`` bench at the fast corners (85 C).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After a cold supply the standby source has charged the filter only to about 0.1 V when en
+       rises, and C2 behind R2 reaches only a quarter of the way to vpre before start.
+     - serious
+     - While start is low the pump ties both vcp and C2's top plate (vc2) to vpre, and the bias
+       drives vpre through a follower. At tt the filter follows vpre within 5 mV, but vpre itself
+       and vtune, disturbed while the VCO starts, are 68 mV from vdd - 0.6 V 140 ns after en
+       (``signoff sim ... precharge --corner tt``). Still open.
+     - ``precharge`` bench (row precharge_start, listed in signoff/pending); a lock run from a
+       cold filter is listed too.
+   * - 2
+     - While held, the first prescaler stage rests at vdd and vdd - 0.3 V, so the second stage's
+       coupled clock swings between 0 and -0.6 V after release; toggles are added and lost.
+     - serious
+     - While start is low the second stage's clock gates are held about 0.17 V above and 0.2 V
+       below their bias by currents from the tail bias, so that they are centred once the first
+       stage toggles. A scratch run without the offsets showed extra output edges at tt, slow and
+       fast.
+     - ``prescaler_start`` bench (row prescaler_release, met at all five corners).
+   * - 3
+     - One start phase per corner; the start flop, prescaler, cml2cmos and counter delays were
+       left out of the 1.1 ns start error.
+     - serious
+     - The lock bench raises en just after a ref edge. The phase that the model finds worst
+       waits for the loop model.
+     - ``lock`` bench; the search of the worst ref phase is listed in signoff/pending.
+   * - 4
+     - The bandgap's amplifier had no stability bench, and bias_startup took the first crossing of
+       90%, so ringing passed.
+     - serious
+     - A bias_loop bench breaks the loop at the amplifier's inputs with every mirror gate
+       attached; bias_startup times the last entry into a band of 10% around the final value.
+     - ``bias_loop`` (row bias_stability) and ``bias_startup`` benches.

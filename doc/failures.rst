@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause that was found, and the fix that is now in the design.
+Figures are from ``signoff sim signoff/hulver.toml BENCH --corner CORNER`` or from scratch runs of
+the same cells, as stated.
+
+Bias
+----
+
+Amplifier latch at ten times the current
+   With the amplifier's tail mirrored from the core, a second DC solution existed with the mirror
+   line at 0.2 V, about 650 uA in the core and the input pair in triode. The tail now has its own
+   bias from an rhigh resistor and a diode, switched by en, and the second solution is gone.
+
+vpre moved with the supply
+   vdd - vpre moved by 0.23 V per volt of supply. The NMOS sink that pulls the 20 uA through the
+   vpre resistor worked at 0.45 to 0.7 V of drain voltage against 0.25 V on its reference, an 11%
+   ratio error. A low-voltage cascode holds the drop within 1 mV from 1.08 to 1.32 V.
+
+Slow current settling
+   The bias currents took about 80 ns to settle, from 3 to 4 pF on the mirror line (8u/1u units)
+   driven by a 10 uA amplifier. Units of 4u/0.5u and a 20 uA tail brought it to 28 ns at tt.
+
+Slow start
+   The start-up device took 30 ns to turn on behind a 0.15u/20u pull-up. A 0.3u/4u pull-up
+   starts it at once.
+
+Lagging vpre reference
+   Sink devices of 12u/3u put about 7 pF on the NMOS bias line. They are now 4u/1u.
+
+Standby current over the limit
+   A 1 Mohm standby divider drew 2.9 uA at the fast corner, over the 2 uA limit. It is now
+   1.6 Mohm (1.71 uA at fast).
+
+A measure hid a node
+   A meas named ``vpre`` hid ``v(vpre)`` from a later ``wrdata``. Measure names now differ from
+   node names.
+
+Prescaler
+---------
+
+Second stage never started
+   Tail-less latches whose clock gates sat at a replica bias lost their state as soon as the
+   reset was released: with the clock swing only partly steering, the holding pairs had a loop gain
+   below one, and a divider whose two sides are equal stays so in a simulator that has no noise.
+   Each latch now has a tail current source, with the AC-coupled clock gates biased 0.3 V above the
+   tail mirror's gate, a footer switch under the clock pair for the reset, and a wide holding pair
+   in the second stage.
+
+Tails dropped out at release
+   With the tails gated at their gates, the tail line took about 2 ns to recharge from the 50 uA
+   reference, and every latch forgot its state meanwhile. The tails are now always biased, a
+   footer switch in series is released instead, and the tail line carries 1 pF.
+
+Wrong clock centring after release
+   While held, the first stage rests at vdd and vdd - 0.3 V, so the second stage's coupling
+   capacitors charged to that difference and its clock swung between 0 and -0.6 V after release,
+   adding and losing toggles for several coupling time constants (scratch run at tt, slow and
+   fast: extra output crossings 1.6 and 0.4 ns after the first). While start is low, the second
+   stage's clock gates are now held about 0.17 V above and 0.2 V below their bias, so that they are
+   centred once the first stage toggles. The bench ``prescaler_start`` holds this as a row.
+
+Clock ripple on the first stage's output
+   The first stage's clock pair steered only partly on a 0.3 V swing, so its output carried a
+   large ripple at the clock frequency, and the second stage lost its state at the fast corner.
+   The clock pair is now 16 um wide with 0.38 pF coupling capacitors.
+
+VCO benches
+-----------
+
+A seeded noise source that set the time step
+   A trrandom current with a 10 ps step across the tank put a breakpoint every 10 ps for the whole
+   run, which made the loaded VCO five times slower to simulate, and its white noise pulled the
+   frequency by about 0.1%. The start-up noise in the lock bench is a seeded PWL that ends once
+   the oscillator has started, and the VCO benches use a 100 ps step.
+
+Charge pump
+-----------
+
+Up/down mismatch built into the design
+   Without mismatch at tt the down current rises from 485 to 516 uA between vcp 0.3 and 0.85 V
+   while the up current falls from 507 to 492 uA: the sg13_lv sources change their current by 8
+   to 10% over that drain range at L of 2, 4 and 8 um, and 200 ohm of rppd degeneration barely
+   helps. Centring the up to down ratio brought tt to 4.9%, with 8.2% at slow and 7.5% at fast.
+
+A mirror ratio set by finger width moved the wrong way
+   Widening the PMOS diode's fingers from 20 to 21 um, meant to lower the up current by 5%,
+   raised it by 6%. The ratio is now set by finger count at equal finger width (57 against 6).
+
+Buffer phase margin
+   The buffer had 50.2 degrees at tt with the down switch on, where the output driver carries only
+   about 0.14 mA and the Miller capacitor's right-half-plane zero falls low. A 500 ohm rppd in
+   series with the capacitor, now 1.5 pF, gives 67.4 degrees.
