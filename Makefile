@@ -30,7 +30,7 @@ build/netlist/hulver_pll.spice: cells/hulver_pll.spice
 
 counter: build/netlist/counter.spice
 
-build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl
+build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl scripts/spice_netlist.tcl
 	@mkdir -p build/netlist build/counter
 	TMPDIR=/tmp yosys -q -c scripts/synth_counter.tcl >build/counter/yosys.log 2>&1 || { tail -n 30 build/counter/yosys.log; exit 1; }
 

@@ -84,6 +84,8 @@ proc buffer::worst_offset {rows} {
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set ac [wave::read_table [file join $env(SIGNOFF_DIR) buffer_ac.txt] {re im}]
     set dc [wave::read_table [file join $env(SIGNOFF_DIR) buffer_dc.txt] {offset}]
+    set replica [wave::read_table [file join $env(SIGNOFF_DIR) replica_ac.txt] {re im}]
     puts [format "phase_margin_deg = %.2f" [buffer::worst_margin $ac]]
+    puts [format "replica_margin_deg = %.2f" [buffer::worst_margin $replica]]
     puts [format "offset_mv = %.3f" [expr {1000.0 * [buffer::worst_offset $dc]}]]
 }
