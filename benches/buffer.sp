@@ -23,12 +23,16 @@ xidiv idiv idiv 0 0 sg13_lv_nmos w=10u l=1u
 xiconv iconv iconv 0 0 sg13_lv_nmos w=5u l=1u
 
 * the follower's feedback is inside cp_amp, so the loop gain is taken from
-* the closed-loop response as T = H / (1 - H); the replica loop in cp is a
-* unity follower too, from vcp_filtered to replica, and is read the same way
+* the closed-loop response as T = H / (1 - H)
 vforce force 0 dc 0.55 ac 1
 rforce force vcp 10
 xfilter vcp vc2 vtune 0 loop_filter
 xc3 vtune 0 cap_cmim w=54.7u l=54.7u
+
+* the replica loop in cp is a unity follower from vcp_filtered to replica;
+* it is driven alone by a current into vcp_filtered, because its
+* compensation capacitor hangs on idle, which moves with vcp
+ireplica 0 xcp.vcp_filtered dc 0 ac 0
 
 .control
 set appendwrite
@@ -56,9 +60,14 @@ foreach state 0 1 2
     let gain_re = real(v(xcp.idle) / v(vcp))
     let gain_im = imag(v(xcp.idle) / v(vcp))
     wrdata buffer_ac.txt gain_re gain_im
+    alter @vforce[acmag] = 0
+    alter @ireplica[acmag] = 1u
+    ac dec 20 10k 10g
     let replica_re = real(v(xcp.replica) / v(xcp.vcp_filtered))
     let replica_im = imag(v(xcp.replica) / v(xcp.vcp_filtered))
     wrdata replica_ac.txt replica_re replica_im
+    alter @vforce[acmag] = 1
+    alter @ireplica[acmag] = 0
   end
 end
 .endc
