@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter lock test tcltest signoff clean
+.PHONY: all netlists counter lock test tcltest signoff plots clean
 
 all: netlists lock
 
@@ -49,3 +49,11 @@ signoff: netlists
 
 clean:
 	rm -rf build spec
+
+# doc/*.png from a tune run here and the lock run that `make lock` left
+plots: netlists
+	@mkdir -p build/plots
+	signoff sim signoff/hulver.toml tune --corner tt --out build/plots/tune
+	tclsh scripts/plots.tcl tune build/plots/tune/spec/tune/tt/command.log build/plots/tune_tt.dat
+	tclsh scripts/plots.tcl lock build/signoff/hulver.sim.lock/spec/lock/tt/loop/loop.txt build/plots/lock_tt.dat
+	gnuplot -e "data='build/plots'" scripts/plots.gp

@@ -29,9 +29,9 @@ rforce force vcp 10
 xfilter vcp vc2 vtune 0 loop_filter
 xc3 vtune 0 cap_cmim w=54.7u l=54.7u
 
-* the replica loop in cp is a unity follower from vcp_filtered to replica;
-* it is driven alone by a current into vcp_filtered, because its
-* compensation capacitor hangs on idle, which moves with vcp
+* the replica loop in cp is a unity follower from vcp_filtered to replica.
+* It is driven alone, by a current into vcp_filtered, because its
+* compensation capacitor hangs on idle and idle moves with vcp.
 ireplica 0 xcp.vcp_filtered dc 0 ac 0
 
 .control

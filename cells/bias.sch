@@ -234,12 +234,12 @@ C {lab_pin.sym} 3620 -90 0 1 {name=l159 lab=follow_g}
 C {lab_pin.sym} 3580 -60 0 0 {name=l160 lab=en_b}
 C {lab_pin.sym} 3620 -30 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 3620 -60 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4120 -500 0 0 {name=Mfollow l=0.5u w=10u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4140 -530 0 1 {name=l163 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 -500 0 0 {name=Mfollow l=0.5u w=10u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4140 -530 0 1 {name=l163 lab=drive_g}
 C {lab_pin.sym} 4100 -500 0 0 {name=l164 lab=follow_g}
 C {lab_pin.sym} 4140 -470 0 1 {name=l165 lab=vpre}
 C {lab_pin.sym} 4140 -500 0 1 {name=l166 lab=vss}
-T {sources the filter precharge} 4160 -550 0 0 0.2 0.2 {}
+T {four replicas at 20 uA, senses vpre} 4160 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 -280 0 0 {name=Mquiet l=1u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4140 -310 0 1 {name=l167 lab=vpre}
 C {lab_pin.sym} 4100 -280 0 0 {name=l168 lab=nbias}
@@ -258,3 +258,42 @@ T {0.44 vdd, under 2 uA} 4420 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 4380 -280 0 0 {name=Rstandby_bottom w=0.5u l=237u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4380 -310 0 1 {name=l177 lab=vpre}
 C {lab_pin.sym} 4380 -250 0 1 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -720 0 0 {name=Mdrive_bias l=0.5u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4660 -750 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 4620 -720 0 0 {name=l180 lab=pbias}
+C {lab_pin.sym} 4660 -690 0 1 {name=l181 lab=drive_g}
+C {lab_pin.sym} 4660 -720 0 1 {name=l182 lab=vdd}
+T {20 uA through Mfollow} 4680 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -500 0 0 {name=Mdrive_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4660 -530 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 4620 -500 0 0 {name=l184 lab=en}
+C {lab_pin.sym} 4660 -470 0 1 {name=l185 lab=drive_g}
+C {lab_pin.sym} 4660 -500 0 1 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -500 0 0 {name=Mdrive l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -530 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 4880 -500 0 0 {name=l188 lab=drive_g}
+C {lab_pin.sym} 4920 -470 0 1 {name=l189 lab=vpre}
+C {lab_pin.sym} 4920 -500 0 1 {name=l190 lab=vdd}
+T {over 1 mA into the filter while far below} 4940 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4640 -280 0 0 {name=Rdrive w=1u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4640 -310 0 1 {name=l191 lab=drive_g}
+C {lab_pin.sym} 4640 -250 0 1 {name=l192 lab=drive_ref}
+T {loop gain about 5, so drive_g stays fast} 4680 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -280 0 0 {name=Mdrive_ref l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -310 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 4880 -280 0 0 {name=l194 lab=drive_ref}
+C {lab_pin.sym} 4920 -250 0 1 {name=l195 lab=drive_ref}
+C {lab_pin.sym} 4920 -280 0 1 {name=l196 lab=vdd}
+T {denser than Mdrive, offsets the low Vds of Mfollow} 4940 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -60 0 0 {name=Mdrive_sink l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -90 0 1 {name=l197 lab=drive_ref}
+C {lab_pin.sym} 4880 -60 0 0 {name=l198 lab=nbias}
+C {lab_pin.sym} 4920 -30 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 4920 -60 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4640 -60 0 0 {name=Cdrive_g model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4640 -90 0 1 {name=l201 lab=drive_g}
+C {lab_pin.sym} 4640 -30 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5160 -280 0 0 {name=Chold model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 5160 -310 0 1 {name=l203 lab=vpre}
+C {lab_pin.sym} 5160 -250 0 1 {name=l204 lab=vss}
+T {5 pF keeps the vpre pole dominant once the switches open} 5200 -330 0 0 0.2 0.2 {}

@@ -149,7 +149,7 @@ C {lab_pin.sym} 1320 -150 0 1 {name=l90 lab=vdd}
 C {sg13g2_pr/rppd.sym} -1250 700 0 0 {name=R1 w=0.5u l=38u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} -1250 670 0 1 {name=l91 lab=vcp}
 C {lab_pin.sym} -1250 730 0 1 {name=l92 lab=vcp_filtered}
-T {20 k and 1 pF keep the pump off the buffer loop} -1210 650 0 0 0.2 0.2 {}
+T {20 k and 1 pF keep the replica loop out of the buffer loop} -1210 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1150 850 0 0 {name=C7 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -1150 820 0 1 {name=l93 lab=vcp_filtered}
 C {lab_pin.sym} -1150 880 0 1 {name=l94 lab=vss}

@@ -62,13 +62,33 @@ proc buffer::phase_margin {run} {
     error "buffer: loop gain never falls through 1"
 }
 
-proc buffer::worst_margin {rows} {
+# true when |T| stays below 1 over the whole run
+proc buffer::below_unity {run} {
+    foreach row $run {
+        lassign $row frequency re im
+        set denominator [expr {hypot(1.0 - $re, $im)}]
+        if {$denominator == 0 || hypot($re, $im) >= $denominator} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a run whose loop gain never reaches 1 cannot ring, so it is skipped where
+# skip_below_unity is set (the replica loop at the top of the range at 1.08 V)
+proc buffer::worst_margin {rows {skip_below_unity 0}} {
     set worst {}
     foreach run [buffer::runs $rows] {
+        if {$skip_below_unity && [buffer::below_unity $run]} {
+            continue
+        }
         set margin [buffer::phase_margin $run]
         if {$worst eq "" || $margin < $worst} {
             set worst $margin
         }
+    }
+    if {$worst eq ""} {
+        error "buffer: no run has a loop gain of 1 or more"
     }
     return $worst
 }
@@ -86,6 +106,6 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set dc [wave::read_table [file join $env(SIGNOFF_DIR) buffer_dc.txt] {offset}]
     set replica [wave::read_table [file join $env(SIGNOFF_DIR) replica_ac.txt] {re im}]
     puts [format "phase_margin_deg = %.2f" [buffer::worst_margin $ac]]
-    puts [format "replica_margin_deg = %.2f" [buffer::worst_margin $replica]]
+    puts [format "replica_margin_deg = %.2f" [buffer::worst_margin $replica 1]]
     puts [format "offset_mv = %.3f" [expr {1000.0 * [buffer::worst_offset $dc]}]]
 }

@@ -34,11 +34,32 @@ test buffer-5 {a loop gain below 1 everywhere fails} -body {
     buffer::worst_margin [table buffer_ac_low_gain.txt {re im}]
 } -returnCodes error -match glob -result {*never falls through 1*}
 
-test buffer-6 {the offset is the largest magnitude, whatever its sign} -body {
+# a run that never reaches a gain of 1 is skipped for the replica loop, first or last
+test buffer-6 {a run below unity is skipped when it comes first} -body {
+    near [buffer::worst_margin [table buffer_ac_low_then_narrow.txt {re im}] 1] 35.03 0.5
+} -result 1
+
+test buffer-7 {a run below unity is skipped when it comes last} -body {
+    near [buffer::worst_margin [table buffer_ac_narrow_then_low.txt {re im}] 1] 35.03 0.5
+} -result 1
+
+test buffer-8 {without skipping, a run below unity still fails} -body {
+    buffer::worst_margin [table buffer_ac_low_then_narrow.txt {re im}]
+} -returnCodes error -match glob -result {*never falls through 1*}
+
+test buffer-9 {only runs below unity leave no margin} -body {
+    buffer::worst_margin [table buffer_ac_low_gain.txt {re im}] 1
+} -returnCodes error -match glob -result {*no run has a loop gain of 1*}
+
+test buffer-10 {a loop with gain is not below unity} -body {
+    buffer::below_unity [lindex [buffer::runs [table buffer_ac_wide_then_narrow.txt {re im}]] 0]
+} -result 0
+
+test buffer-11 {the offset is the largest magnitude, whatever its sign} -body {
     buffer::worst_offset [table buffer_dc_offsets.txt {offset}]
 } -result 0.0035
 
-test buffer-7 {a missing table fails} -body {
+test buffer-12 {a missing table fails} -body {
     table no_such_table.txt {re im}
 } -returnCodes error -match glob -result {*no such file*}
 
