@@ -1,4 +1,5 @@
 * filter precharge from 0 V after a cold supply
+* node levels are means over 130 to 140 ns, since vtune carries the tank's ripple at twice the carrier
 vsupply vdd 0 {vdd}
 ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
 ren en_source en 50
@@ -27,10 +28,10 @@ set num_threads=1
 run
 meas tran supply_v find v(vdd) at=140n
 let target = supply_v - 0.6
-meas tran vpre_v find v(vpre) at=140n
-meas tran vcp_v find v(vcp) at=140n
-meas tran vc2_v find v(vc2) at=140n
-meas tran vtune_v find v(vtune) at=140n
+meas tran vpre_v avg v(vpre) from=130n to=140n
+meas tran vcp_v avg v(vcp) from=130n to=140n
+meas tran vc2_v avg v(vc2) from=130n to=140n
+meas tran vtune_v avg v(vtune) from=130n to=140n
 let worst = max(max(abs(vcp_v - target), abs(vc2_v - target)), abs(vtune_v - target)) * 1e3
 echo "start_error_mv = $&worst"
 .endc

@@ -42,12 +42,12 @@ C {lab_pin.sym} 1720 230 0 1 {name=l23 lab=amp}
 C {lab_pin.sym} 1720 200 0 1 {name=l24 lab=vdd}
 T {slews 20 fF at 5 V/ns} 1740 238 0 0 0.2 0.2 {}
 T {output and standby} -40 305 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mkeep w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l25 lab=amp}
-C {lab_pin.sym} -20 400 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 20 430 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vss}
-T {about 10 uA, parks amp low with the bias off} 40 438 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mkeep w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 20 430 0 1 {name=l27 lab=amp}
+C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vdd}
+T {about 1 uA, parks amp high with the bias off; low would open a path back through the pair} 40 438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=Minv1_p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 370 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l30 lab=amp}

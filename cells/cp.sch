@@ -140,7 +140,7 @@ C {lab_pin.sym} 1320 120 0 1 {name=l83 lab=vc2}
 C {lab_pin.sym} 1280 150 0 0 {name=l84 lab=startb}
 C {lab_pin.sym} 1320 180 0 1 {name=l85 lab=vpre}
 C {lab_pin.sym} 1320 150 0 1 {name=l86 lab=vss}
-T {98 pF from 0 V to vpre in 80 ns} 1340 100 0 0 0.2 0.2 {}
+T {precharges 98 pF from 0 V within 100 ns of en} 1340 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M15 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l87 lab=vpre}
 C {lab_pin.sym} 1280 -150 0 0 {name=l88 lab=start}

@@ -92,3 +92,79 @@ Buffer phase margin
    The buffer had 50.2 degrees at tt with the down switch on, where the output driver carries only
    about 0.14 mA and the Miller capacitor's right-half-plane zero falls low. A 500 ohm rppd in
    series with the capacitor, now 1.5 pF, gives 67.4 degrees.
+
+Standby current of cml2cmos
+   With en low, a weak pull-down that parked the converter's internal node low opened a path from
+   the PMOS mirror back through the input pair, whose tail node floats near the inputs: 46.8 uA at
+   tt and 78 uA at fast with the bias off (bias_startup). The node is now parked high by a weak
+   PMOS, and the converter draws about 1 nA with en low (scratch operating point at tt).
+
+Standby current of the prescaler's offset sources
+   The second stage's reset offsets were first fed from vdd through a switch and rhigh. With en
+   low, that current ran into the prescaler's bias diode and turned on every tail and reset sink:
+   0.32 mA from the supply in the lock bench's en-low operating point. The offsets now come from
+   mirrors of the tail bias, which is off with en.
+
+vpre settled slowly from a cold filter
+   The first vpre driver, an NMOS follower with a 40 uA sink, settled in weak inversion with a time
+   constant of about 95 ns on 104 pF, so vpre was only 0.578 V 140 ns after en at tt (68 mV off,
+   ``precharge`` bench). Raising the follower current fivefold did not help, since its gate then
+   charged slowly from the 5 uA replica. The follower now drives the gate of a 60 um PMOS with a
+   loop gain of about 5, which sources over 1 mA while vpre is far below its level and brings it
+   within 2 mV by 100 ns at tt. The bench at first sampled vtune at one instant and read the
+   tank's ripple at twice the carrier (about 90 mV peak to peak at tt) as an error; it now takes
+   the mean over 130 to 140 ns.
+
+Charge pump replica loop
+   The first replica amplifier took vcp straight to its input, which fed vcp back into the buffer's
+   output through the up source: the buffer's margin fell to 58.9 degrees at fast, and the replica
+   loop had 24 degrees. A 20 kohm and 1 pF filter on that input restored the buffer. A 6 pF
+   compensation capacitor to ground then stabilised the replica loop but added 3.5% of up current
+   while the bench ramped vcp; it now goes to the idle node, which follows vcp. An unfolded NMOS
+   input pair went into triode at slow with vcp at 0.85 V and left the replica 81 mV off vcp; the
+   pair is folded through a PMOS mirror.
+
+Finger width changes the device
+   PMOS diodes at 50 uA, L 1 um, tt: 120 um in 6 fingers gave 0.747 V, 132 um in 6 fingers gave
+   0.738 V, and 120 um in 12 fingers gave 0.773 V. Replica and main devices now use the same
+   finger width, with ratios set by finger count.
+
+Counter and pfd
+---------------
+
+ref is a keyword
+   read_slang stopped on the port name ``ref``, a SystemVerilog keyword. The port is the escaped
+   identifier ``\ref``, whose name is still ref in the netlist.
+
+Undriven outputs in the synthesised netlist
+   ``check -assert`` reported fb and start undriven, because the kit cells had no port directions.
+   The kit's Liberty is read with ``read_liberty -lib`` first.
+
+Unknown outputs missed in Icarus
+   Initialising en to 0 makes no negative edge, so the outputs stayed unknown at time 0, and an
+   event-based unknown check also missed a flop that was never reset. The bench drives en from x
+   to 0 and samples the outputs every 100 ps.
+
+Constant bits in the netlist converter
+   tcllib's json turns Yosys's constant bits "0" and "1" into integers. Bits below 2 are treated
+   as constants; the converter's test caught this.
+
+Reset pulse too long
+   The first pfd gave a 519 ps reset at tt (709 ps at slow) with two L 0.5 um inverters; the path
+   without the chain already took about 215 ps, mostly a NAND3 with 1 um PMOS driving three gates.
+   That NAND3 has 2 um PMOS and the chain L 0.18 um, for 254.6 ps at tt.
+
+Time step on a static pfd
+   The pfd bench stopped with "timestep too small" at the first ref fall with a 2 ps maximum step,
+   on a circuit that was static then; 5 ps and 1 ps steps both run. The cause was not found, and
+   the bench uses 1 ps.
+
+Complex vectors in wrdata
+   ngspice's wrdata writes three columns for a complex vector, which the table reader rejects. The
+   loop bench writes real and imaginary parts as separate vectors.
+
+VCO start-up bench
+   vco_startup stopped with "timestep too small" at ss and ff at the first corner of a PWL en
+   while vco_core was unbiased; it still failed without the bias and prescaler and passed without
+   vco_core, so the floating tail node of an unbiased core is the likely cause. en now rises as an
+   exponential edge (60 ps time constant) through 1 kohm.
