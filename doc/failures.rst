@@ -157,7 +157,7 @@ Reset pulse too long
 Time step on a static pfd
    The pfd bench stopped with "timestep too small" at the first ref fall with a 2 ps maximum step,
    on a circuit that was static then; 5 ps and 1 ps steps both run. The cause was not found, and
-   the bench uses 1 ps.
+   the bench uses 5 ps.
 
 Complex vectors in wrdata
    ngspice's wrdata writes three columns for a complex vector, which the table reader rejects. The
