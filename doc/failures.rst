@@ -129,6 +129,16 @@ Finger width changes the device
    0.738 V, and 120 um in 12 fingers gave 0.773 V. Replica and main devices now use the same
    finger width, with ratios set by finger count.
 
+Whole loop
+----------
+
+No operating point at the cold corners
+   The lock bench stopped at slow and slow_mos_fast_rc (ss, 1.08 V, -20 C) before its first time
+   step: the en-low operating point failed with "timestep too small" on the bandgap's pnpMPA,
+   which has no current then. With ``.options noopiter`` the solver goes to gmin stepping at
+   once and finds the point (standby 15.5 uA at slow on the netlists of that run, before the
+   cml2cmos fix). The lock deck sets that option.
+
 Counter and pfd
 ---------------
 

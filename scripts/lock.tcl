@@ -183,6 +183,9 @@ xdut vdd 0 en ref band1 band0 lo_p lo_n hulver_pll
 xload_p lo_p 0 cap_cmim w=5.8e-6 l=5.8e-6
 xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     puts $handle "ikick lo_p lo_n pwl([join $kick { }])"
+    # at ss and -20 C the bandgap's pnp at zero current stops the first Newton
+    # pass of the en-low operating point; gmin stepping from the start finds it
+    puts $handle ".options noopiter"
     puts $handle ".tran 10p $stop 0 15p"
     puts $handle ".control"
     puts $handle "set num_threads=1"
