@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter lock test tcltest signoff plots clean
+.PHONY: all netlists counter lock lock-cold test tcltest signoff plots clean
 
 all: netlists lock
 
@@ -36,6 +36,10 @@ build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl scripts/sp
 
 lock: netlists
 	signoff sim signoff/hulver.toml lock --corner tt
+
+# the lock from a filter left at 0.1 V by a cold supply, outside CI
+lock-cold: netlists
+	signoff sim signoff/hulver.toml lock_cold --corner tt
 
 test: netlists tcltest signoff
 

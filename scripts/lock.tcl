@@ -150,7 +150,7 @@ proc lock::kick {seed sigma step until} {
     return $points
 }
 
-proc lock::deck {path band seed} {
+proc lock::deck {path band seed {cold 0}} {
     variable ref_hz
     variable stop
     variable kick_until
@@ -183,6 +183,10 @@ xdut vdd 0 en ref band1 band0 lo_p lo_n hulver_pll
 xload_p lo_p 0 cap_cmim w=5.8e-6 l=5.8e-6
 xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     puts $handle "ikick lo_p lo_n pwl([join $kick { }])"
+    if {$cold} {
+        # after a cold supply the standby source has charged the filter only this far
+        puts $handle ".ic v(xdut.vcp)=0.1 v(xdut.vc2)=0.1 v(xdut.vtune)=0.1"
+    }
     # at ss and -20 C the bandgap's pnp at zero current stops the first Newton
     # pass of the en-low operating point; gmin stepping from the start finds it
     puts $handle ".options noopiter"
@@ -199,7 +203,7 @@ xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     close $handle
 }
 
-proc lock::run {} {
+proc lock::run {{cold 0}} {
     variable target_hz
     variable ref_hz
     variable stop
@@ -215,7 +219,7 @@ proc lock::run {} {
     set deck [file join $folder run.sp]
     set table [file join $folder loop.txt]
     file delete $table
-    lock::deck $deck $band [vco::seed]
+    lock::deck $deck $band [vco::seed] $cold
     if {[catch {exec ngspice -b $deck >& [file join $folder run.log]} message]} {
         error "lock: ngspice failed: $message"
     }
@@ -244,7 +248,7 @@ proc lock::run {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {lock::run} message]} {
+    if {[catch {lock::run [expr {[lindex $argv 0] eq "cold"}]} message]} {
         puts stderr $message
         exit 1
     }
