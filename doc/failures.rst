@@ -135,9 +135,11 @@ Whole loop
 No operating point at the cold corners
    The lock bench stopped at slow and slow_mos_fast_rc (ss, 1.08 V, -20 C) before its first time
    step: the en-low operating point failed with "timestep too small" on the bandgap's pnpMPA,
-   which has no current then. With ``.options noopiter`` the solver goes to gmin stepping at
-   once and finds the point (standby 15.5 uA at slow on the netlists of that run, before the
-   cml2cmos fix). The lock deck sets that option.
+   which has no current then. ``.options noopiter``, which sends the solver to gmin stepping at
+   once, found the point at slow but not at slow_mos_fast_rc, and a smaller gmin only at the
+   latter. With noopiter and a nodeset of the bandgap's two branches at 0 V, the en-low point
+   converges at all five corners (scratch operating points of the lock deck). The lock deck sets
+   both.
 
 Counter and pfd
 ---------------

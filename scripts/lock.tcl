@@ -187,8 +187,10 @@ xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
         # after a cold supply the standby source has charged the filter only this far
         puts $handle ".ic v(xdut.vcp)=0.1 v(xdut.vc2)=0.1 v(xdut.vtune)=0.1"
     }
-    # at ss and -20 C the bandgap's pnp at zero current stops the first Newton
-    # pass of the en-low operating point; gmin stepping from the start finds it
+    # at ss and -20 C the bandgap's pnp at zero current stops the en-low
+    # operating point; gmin stepping from the start, with the branches set near
+    # their unpowered level, finds it at every corner
+    puts $handle ".nodeset v(xdut.xbias.branch_a)=0 v(xdut.xbias.branch_b)=0"
     puts $handle ".options noopiter"
     puts $handle ".tran 10p $stop 0 15p"
     puts $handle ".control"
