@@ -12,12 +12,17 @@ xvco vdd 0 lo_p lo_n vtune band1 band0 ivco vco_core
 xcoil lo_p lo_n vdd coil
 xpre vdd 0 lo_p lo_n start idiv div_p div_n prescaler
 xconv vdd 0 div_p div_n iconv clk cml2cmos
-* pfd held idle by start, as in the top level
-vstart start 0 0
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+* pfd held idle by start, as in the top level, from 1 kohm
+vstart start_source 0 0
+rstart start_source start 1k
+vup up_source 0 0
+rup up_source up 1k
+vupb upb_source 0 {vdd}
+rupb upb_source upb 1k
+vdn dn_source 0 0
+rdn dn_source dn 1k
+vdnb dnb_source 0 {vdd}
+rdnb dnb_source dnb 1k
 xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
 xfilter vcp vc2 vtune 0 loop_filter
 * the standby source has charged the filter only this far when en rises
