@@ -105,11 +105,12 @@ Cases from the second review
        rises, and C2 behind R2 reaches only a quarter of the way to vpre before start.
      - serious
      - While start is low the pump ties both vcp and C2's top plate (vc2) to vpre, and the bias
-       drives vpre through a follower. At tt the filter follows vpre within 5 mV, but vpre itself
-       and vtune, disturbed while the VCO starts, are 68 mV from vdd - 0.6 V 140 ns after en
-       (``signoff sim ... precharge --corner tt``). Still open.
-     - ``precharge`` bench (row precharge_start, listed in signoff/pending); a lock run from a
-       cold filter is listed too.
+       drives vpre through a follower that steers a 60 um PMOS, which sources over 1 mA while vpre
+       is far below its level. From a filter at 0.1 V, vcp, vc2 and vtune are within 2 mV of
+       vdd - 0.6 V 130 to 140 ns after en at tt and within 26 mV at slow (corner sweep of the
+       ``precharge`` bench), and the whole loop started from that cold filter locks at tt with a
+       mean error of 33.8 ppm over 1.5 to 2.0 us (``make lock-cold``).
+     - ``precharge`` bench (row precharge_start); the cold lock run is a make target outside CI.
    * - 2
      - While held, the first prescaler stage rests at vdd and vdd - 0.3 V, so the second stage's
        coupled clock swings between 0 and -0.6 V after release; toggles are added and lost.

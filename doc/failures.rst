@@ -66,6 +66,14 @@ Clock ripple on the first stage's output
    large ripple at the clock frequency, and the second stage lost its state at the fast corner.
    The clock pair is now 16 um wide with 0.38 pF coupling capacitors.
 
+Tuning range at slow_mos_fast_rc
+   At ss, 1.08 V and -20 C with the low-capacitance passives every band moved up by about 70 MHz
+   from tt, and the lowest band started at 909.2 MHz at vtune 0.3 V, so 890 MHz was not covered
+   (cover margin -19.2 MHz, tune bench). The band step, about 60 MHz from band 0 to band 3 at the
+   low end, was smaller than the 17% spread between the corners. The switched capacitors are now
+   17 and 24 um square in place of 14 and 20 um, and the margin is 6.7 MHz at that corner, 35.5 MHz
+   at tt and 50.3 MHz at fast.
+
 VCO benches
 -----------
 
