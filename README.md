@@ -62,8 +62,8 @@ temperature.
 ## Results
 
 All figures are on the schematic netlists (no layout is extracted yet), from one whole
-`signoff run signoff/hulver.toml` in a clean clone of main on 2026-12-23 (`.ci/run`, 46 minutes on
-8 cores, verdict SIGNOFF OPEN). Corners are those of the locked limits: tt is tt, 1.2 V, 27 C;
+`signoff run signoff/hulver.toml` in a clean clone of main on 2026-12-23 (`.ci/run`, 36 minutes on
+8 cores with nothing else running, verdict SIGNOFF OPEN); a second clean run gave the same figures. Corners are those of the locked limits: tt is tt, 1.2 V, 27 C;
 slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C; the last two pair each MOS extreme with the
 opposite passive extreme. A row's limit holds at every corner unless the row names fewer.
 
@@ -101,7 +101,7 @@ The whole loop started from a filter left at 0.1 V by a cold supply (`make lock-
 1.06 us.
 
 The lock bench is the longest run: 27 minutes of CPU on one thread at tt when it runs alone
-(`signoff sim signoff/hulver.toml lock --corner tt`), and about 40 minutes at each corner when
+(`signoff sim signoff/hulver.toml lock --corner tt`), and 30 to 40 minutes at each corner when
 signoff runs every bench side by side. Its limit is 60 minutes.
 
 ![Lock from enable at tt](doc/lock_tt.png)
