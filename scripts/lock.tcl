@@ -10,7 +10,7 @@ namespace eval lock {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
-# mean frequency from the first to the last rising zero crossing in the window
+# mean frequency over the window, by the VCO benches' own crossing count
 proc lock::frequency {times values from to} {
     set xs {}
     set ys {}
@@ -20,11 +20,10 @@ proc lock::frequency {times values from to} {
             lappend ys $v
         }
     }
-    set edges [wave::crossings $xs $ys 0.0 rise]
-    if {[llength $edges] < 3} {
-        error "lock: [llength $edges] rising crossings between $from and $to s"
+    if {[catch {vco::frequency $xs $ys} result]} {
+        error "lock: between $from and $to s: $result"
     }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    return $result
 }
 
 proc lock::error_ppm {frequency target} {

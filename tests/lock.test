@@ -42,7 +42,7 @@ test lock-1 {frequency of a known sine, from interpolated crossings} -body {
 
 test lock-2 {a window with no oscillation fails} -body {
     lock::frequency {0 1e-9 2e-9 3e-9} {0.1 0.2 0.3 0.4} 0 3e-9
-} -returnCodes error -match glob -result {*rising crossings*}
+} -returnCodes error -match glob -result {*fewer than three cycles*}
 
 test lock-3 {error is a magnitude in ppm on both sides} -body {
     list [format %.2f [lock::error_ppm 916.1e6 916.0e6]] [format %.2f [lock::error_ppm 915.9e6 916.0e6]]
