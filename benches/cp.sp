@@ -29,6 +29,11 @@ vsense pump vcp 0
 vforce force 0 pwl(0 {vdd-0.6} 400n {vdd-0.6} 600n 0.25 800n 0.25 2.8u 0.9 3.1u 0.9 3.3u 0.25 3.6u 0.25 5.6u 0.9)
 rforce force vcp 10
 
+* at ss and -20 C the bandgap's pnp at zero current stops the en-low operating
+* point; gmin stepping from the start, with both branches set near their
+* unpowered level, finds it at every corner
+.nodeset v(xbias.branch_a)=0 v(xbias.branch_b)=0
+.options noopiter
 .control
 save v(vcp) i(vsense) v(up) v(dn)
 tran 1n 5.7u 0 5n

@@ -1,4 +1,4 @@
-* filter precharge from 0 V after a cold supply
+* filter precharge after a cold supply
 * node levels are means over 130 to 140 ns, since vtune carries the tank's ripple at twice the carrier
 vsupply vdd 0 {vdd}
 ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
@@ -10,6 +10,8 @@ rband0 band0_source band0 1k
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
 xvco vdd 0 lo_p lo_n vtune band1 band0 ivco vco_core
 xcoil lo_p lo_n vdd coil
+xwire_p lo_p 0 cparasitic C=100f
+xwire_n lo_n 0 cparasitic C=100f
 xpre vdd 0 lo_p lo_n start idiv div_p div_n prescaler
 xconv vdd 0 div_p div_n iconv clk cml2cmos
 * pfd held idle by start, as in the top level, from 1 kohm
@@ -25,9 +27,13 @@ vdnb dnb_source 0 {vdd}
 rdnb dnb_source dnb 1k
 xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
 xfilter vcp vc2 vtune 0 loop_filter
-* the standby source has charged the filter only this far when en rises
-.ic v(vcp)=0.1 v(vc2)=0.1 v(vtune)=0.1
-.tran 100p 150n 0 100p
+* the supply steps on at 0 with every node at 0 V but the filter and vpre,
+* which the standby source has charged only this far; en rises 10 ns later.
+* uic gives every latch and floating node this defined start, because the
+* en-low operating point with the filter held below vpre did not converge at
+* the slow corners
+.ic v(vcp)=0.1 v(vc2)=0.1 v(vtune)=0.1 v(vpre)=0.1
+.tran 100p 150n 0 100p uic
 .control
 set num_threads=1
 run
