@@ -6,7 +6,13 @@ namespace eval lock {
     variable stop 2.0e-6
     variable window {1.5e-6 2.0e-6}
     variable tolerance_ppm 200.0
-    variable kick_until 250e-9
+    variable kick_until 150e-9
+    # solver settings of the run, and of the reference run that they were
+    # checked against (make lock-reference)
+    variable solver {
+        run {options "reltol=1e-3 klu method=trap" step 35p}
+        reference {options "" step 15p}
+    }
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
@@ -50,6 +56,36 @@ proc lock::lock_time {times values target period tolerance_ppm} {
         set settled $first
     }
     return $settled
+}
+
+# delay from the ref edge nearest the first fb edge after start to that fb
+# edge; positive when fb is late
+proc lock::first_fb_offset {times fb ref start level} {
+    set released [wave::crossings $times $start $level rise]
+    if {![llength $released]} {
+        error "lock: start never rises"
+    }
+    set released [lindex $released 0]
+    set first {}
+    foreach edge [wave::crossings $times $fb $level rise] {
+        if {$edge > $released} {
+            set first $edge
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "lock: no fb edge after start"
+    }
+    set nearest {}
+    foreach edge [wave::crossings $times $ref $level rise] {
+        if {$nearest eq "" || abs($edge - $first) < abs($nearest - $first)} {
+            set nearest $edge
+        }
+    }
+    if {$nearest eq ""} {
+        error "lock: no ref edge"
+    }
+    return [expr {$first - $nearest}]
 }
 
 proc lock::extremes {times values from} {
@@ -140,7 +176,9 @@ proc lock::spur_dbc {times values carrier offset from to {step 20e-12}} {
 proc lock::kick {seed sigma step until} {
     expr {srand($seed)}
     set points {0 0}
-    for {set t $step} {$t < $until} {set t [expr {$t + $step}]} {
+    set count [expr {int(round($until / $step))}]
+    for {set i 1} {$i < $count} {incr i} {
+        set t [expr {$i * $step}]
         set u [expr {max(rand(), 1e-12)}]
         set g [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
         lappend points [format %.4g $t] [format %.4g [expr {$sigma * $g}]]
@@ -149,11 +187,13 @@ proc lock::kick {seed sigma step until} {
     return $points
 }
 
-proc lock::deck {path band seed {cold 0}} {
+proc lock::deck {path band seed {mode run}} {
     variable ref_hz
     variable stop
     variable kick_until
     variable root
+    variable solver
+    set settings [dict get $solver [expr {$mode eq "reference" ? "reference" : "run"}]]
     set period [expr {1.0 / $ref_hz}]
     set step $vco::kick_step
     set sigma [vco::kick_sigma [vco::setting SIGNOFF_TEMP 27] $vco::tank_ohm $step]
@@ -182,7 +222,7 @@ xdut vdd 0 en ref band1 band0 lo_p lo_n hulver_pll
 xload_p lo_p 0 cap_cmim w=5.8e-6 l=5.8e-6
 xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     puts $handle "ikick lo_p lo_n pwl([join $kick { }])"
-    if {$cold} {
+    if {$mode eq "cold"} {
         # after a cold supply the standby source has charged the filter only this far
         puts $handle ".ic v(xdut.vcp)=0.1 v(xdut.vc2)=0.1 v(xdut.vtune)=0.1"
     }
@@ -191,20 +231,24 @@ xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     # their unpowered level, finds it at every corner
     puts $handle ".nodeset v(xdut.xbias.branch_a)=0 v(xdut.xbias.branch_b)=0"
     puts $handle ".options noopiter"
-    puts $handle ".tran 10p $stop 0 15p"
+    if {[dict get $settings options] ne ""} {
+        puts $handle ".options [dict get $settings options]"
+    }
+    puts $handle ".tran 10p $stop 0 [dict get $settings step]"
     puts $handle ".control"
     puts $handle "set num_threads=1"
-    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply)"
+    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply) v(xdut.fb) v(xdut.ref_gated) v(xdut.start)"
     puts $handle "run"
     puts $handle "let lo = v(lo_p) - v(lo_n)"
     puts $handle "let idd = -i(vsupply)"
     puts $handle "wrdata [file join [file dirname $path] loop.txt] lo v(xdut.vcp) v(xdut.vtune) idd"
+    puts $handle "wrdata [file join [file dirname $path] edges.txt] v(xdut.fb) v(xdut.ref_gated) v(xdut.start)"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
 }
 
-proc lock::run {{cold 0}} {
+proc lock::run {{mode run}} {
     variable target_hz
     variable ref_hz
     variable stop
@@ -216,11 +260,13 @@ proc lock::run {{cold 0}} {
     # band search at this corner
     lassign [vco::search lock_pick] band points
     puts "band_pick = $band"
+    puts "vpre_v = [format %.4f [dict get $points $band vtune]]"
 
     set deck [file join $folder run.sp]
     set table [file join $folder loop.txt]
-    file delete $table
-    lock::deck $deck $band [vco::seed] $cold
+    set edges [file join $folder edges.txt]
+    file delete $table $edges
+    lock::deck $deck $band [vco::seed] $mode
     if {[catch {exec ngspice -b $deck >& [file join $folder run.log]} message]} {
         error "lock: ngspice failed: $message"
     }
@@ -245,11 +291,21 @@ proc lock::run {{cold 0}} {
     puts "standby_ua = [format %.3f [expr {[lindex $idd 0] * 1e6}]]"
     puts "vcp_min_v = [format %.4f $vcp_min]"
     puts "vcp_max_v = [format %.4f $vcp_max]"
+    puts "vtune_lock_v = [format %.4f [mean $times $vtune $from $to]]"
+    set rows [wave::read_table $edges {fb ref start}]
+    set offset [first_fb_offset [wave::column $rows 0] [wave::column $rows 1] [wave::column $rows 2] \
+        [wave::column $rows 3] [expr {[vco::setting SIGNOFF_VDD] / 2.0}]]
+    puts "first_fb_offset_ns = [format %.4f [expr {$offset * 1e9}]]"
     puts "spur_dbc = [format %.2f [spur_dbc $times $lo $frequency $ref_hz $from $to]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {lock::run [expr {[lindex $argv 0] eq "cold"}]} message]} {
+    set mode [expr {[llength $argv] ? [lindex $argv 0] : "run"}]
+    if {$mode ni {run cold reference}} {
+        puts stderr "lock: unknown mode '$mode'"
+        exit 1
+    }
+    if {[catch {lock::run $mode} message]} {
         puts stderr $message
         exit 1
     }

@@ -54,8 +54,11 @@ proc vco::circuit {band vtune_node {enable {}}} {
         set enable "{vdd}"
     }
     set sigma [kick_sigma [setting SIGNOFF_TEMP 27] $tank_ohm $kick_step]
+    # wiring outside the core: 100 fF a side, or the wire parameter of a run
+    # that checks the band plan's margin against it
+    set wire [setting SIGNOFF_WIRE 100f]
     return [string map [list @BAND1@ $band1 @BAND0@ $band0 @ENABLE@ $enable @VTUNE@ $vtune_node \
-        @STEP@ $kick_step @SIGMA@ [format %.4g $sigma]] {
+        @STEP@ $kick_step @SIGMA@ [format %.4g $sigma] @WIRE@ $wire] {
 vsupply vdd 0 {vdd}
 ven en_source 0 @ENABLE@
 ren en_source en 1k
@@ -69,6 +72,8 @@ rband0 band0_source band0 1k
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
 xvco vdd 0 tank_p tank_n @VTUNE@ band1 band0 ivco vco_core
 xcoil tank_p tank_n vdd coil
+xwire_p tank_p 0 cparasitic C=@WIRE@
+xwire_n tank_n 0 cparasitic C=@WIRE@
 xprescaler vdd 0 tank_p tank_n start idiv outp outn prescaler
 xload_outp outp 0 cparasitic C=20f
 xload_outn outn 0 cparasitic C=20f
@@ -101,21 +106,29 @@ proc vco::levels {levels start dwell} {
 }
 
 # vtune is held at each level in turn from a source through 1.4 kohm (the
-# loop filter's R3); start is the time of the first step, after start-up
+# loop filter's R3); start is the time of the first step, after start-up.
+# The level vpre takes vtune from the bias's own vpre through the same 1.4 kohm.
 proc vco::deck {path band levels {start 80e-9} {dwell 30e-9}} {
-    lassign [vco::levels $levels $start $dwell] points stop
+    if {$levels eq "vpre"} {
+        set stop [expr {$start + $dwell}]
+        set drive "rtune vpre vtune 1.4k"
+    } else {
+        lassign [vco::levels $levels $start $dwell] points stop
+        set drive "vtune_source vtune_drive 0 pwl([join $points])\nrtune vtune_drive vtune 1.4k"
+    }
     set handle [open $path w]
     puts $handle "loaded vco, band $band"
     puts $handle ".include [setting SIGNOFF_HEADER]"
     puts $handle ".include [setting SIGNOFF_NETLIST]"
-    puts $handle ".option seed=[seed]"
+    # the trapezoidal rule keeps an oscillator's frequency where gear needs half
+    # the step: at 20 ps it matched gear at 10 ps within 70 ppm in half the time
+    puts $handle ".option seed=[seed] method=trap"
     puts $handle [circuit $band vtune]
-    puts $handle "vtune_source vtune_drive 0 pwl([join $points])"
-    puts $handle "rtune vtune_drive vtune 1.4k"
+    puts $handle $drive
     puts $handle ""
     puts $handle ".save v(tank_p) v(tank_n) v(vtune)"
     puts $handle ".control"
-    puts $handle "tran 10p [format %.4g $stop] 0 10p"
+    puts $handle "tran 20p [format %.4g $stop] 0 20p"
     puts $handle "let vd = v(tank_p) - v(tank_n)"
     puts $handle "wrdata tank.txt vd v(vtune)"
     puts $handle ".endc"
@@ -281,11 +294,10 @@ proc vco::pick_band {frequencies {target {}}} {
     return $best
 }
 
-# the band picked, and the frequency, amplitude and vtune of every band at
-# vpre (vdd - 0.6 V)
+# the band picked, and the frequency, amplitude and vtune of every band with
+# vtune at the bias's own vpre, in the same netlist and corner
 proc vco::search {{label pick}} {
-    set vpre [expr {[setting SIGNOFF_VDD] - 0.6}]
-    set results [sweep {0 1 2 3} [list $vpre] 80e-9 30e-9 $label]
+    set results [sweep {0 1 2 3} vpre 80e-9 30e-9 $label]
     set points {}
     set frequencies {}
     dict for {band levels} $results {

@@ -93,4 +93,77 @@ test lock-11 {the kick repeats for a seed and has the asked spread} -body {
     list [expr {$a eq $b}] [expr {abs(sqrt($sum / $count) - 1e-6) < 0.1e-6}] [lrange $a end-1 end]
 } -result {1 1 {2e-07 0}}
 
+# square waves of 0 and 1 with 10 ps edges, rising at the given times
+proc pulses {rises width stop} {
+    set times {0.0}
+    set values {0.0}
+    foreach rise $rises {
+        lappend times [expr {$rise - 5e-12}] [expr {$rise + 5e-12}] \
+            [expr {$rise + $width - 5e-12}] [expr {$rise + $width + 5e-12}]
+        lappend values 0.0 1.0 1.0 0.0
+    }
+    lappend times $stop
+    lappend values 0.0
+    return [list $times $values]
+}
+
+# fb, ref and start on one time grid, from their edge times
+proc edges {fb ref start stop} {
+    set grid {}
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 5e-12}]} {
+        lappend grid $t
+    }
+    set columns {}
+    foreach wave [list $fb $ref $start] {
+        lassign $wave times values
+        set column {}
+        set i 0
+        foreach t $grid {
+            while {$i < [llength $times] - 2 && [lindex $times [expr {$i + 1}]] <= $t} {
+                incr i
+            }
+            set t0 [lindex $times $i]
+            set t1 [lindex $times [expr {$i + 1}]]
+            set v0 [lindex $values $i]
+            set v1 [lindex $values [expr {$i + 1}]]
+            lappend column [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+        }
+        lappend columns $column
+    }
+    return [list $grid {*}$columns]
+}
+
+test lock-12 {first fb edge late on its ref edge, and an fb edge before start ignored} -body {
+    set wave [edges [pulses {20e-9 71.2e-9 106.1e-9} 10e-9 130e-9] [pulses {0 35e-9 70e-9 105e-9} 10e-9 130e-9] \
+        [pulses {36e-9} 90e-9 130e-9] 130e-9]
+    format %.3f [expr {[lock::first_fb_offset {*}$wave 0.5] * 1e9}]
+} -result 1.200
+
+test lock-13 {first fb edge early on its ref edge gives a negative offset} -body {
+    set wave [edges [pulses {68.3e-9 103.3e-9} 10e-9 130e-9] [pulses {0 35e-9 70e-9 105e-9} 10e-9 130e-9] \
+        [pulses {36e-9} 90e-9 130e-9] 130e-9]
+    format %.3f [expr {[lock::first_fb_offset {*}$wave 0.5] * 1e9}]
+} -result -1.700
+
+test lock-14 {no start fails} -body {
+    set wave [edges [pulses {71.2e-9} 10e-9 130e-9] [pulses {0 35e-9 70e-9} 10e-9 130e-9] \
+        [pulses {} 90e-9 130e-9] 130e-9]
+    lock::first_fb_offset {*}$wave 0.5
+} -returnCodes error -match glob -result {*start never rises*}
+
+test lock-15 {kick times rise strictly up to the silent end} -body {
+    set points [lock::kick 3 1e-6 100e-12 150e-9]
+    set times {}
+    foreach {t i} $points {
+        lappend times $t
+    }
+    set rising 1
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {$b <= $a} {
+            set rising 0
+        }
+    }
+    list $rising [llength $times] [lrange $points end-1 end]
+} -result {1 1501 {1.5e-07 0}}
+
 cleanupTests
