@@ -293,7 +293,7 @@ C {lab_pin.sym} 4920 -60 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4640 -60 0 0 {name=Cdrive_g model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 4640 -90 0 1 {name=l201 lab=drive_g}
 C {lab_pin.sym} 4640 -30 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5160 -280 0 0 {name=Chold model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5160 -280 0 0 {name=Chold model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
 C {lab_pin.sym} 5160 -310 0 1 {name=l203 lab=vpre}
 C {lab_pin.sym} 5160 -250 0 1 {name=l204 lab=vss}
-T {5 pF keeps the vpre pole dominant once the switches open} 5200 -330 0 0 0.2 0.2 {}
+T {22 pF keeps the vpre pole dominant once the switches open} 5200 -330 0 0 0.2 0.2 {}

@@ -1,40 +1,59 @@
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval bias_loop {
-    namespace export open_subckt phase_margin
+    namespace export split_subckt open_subckt phase_margin simulate
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# copy of .subckt bias as bias_open, with the amplifier gates on new ports
-# and the two branch nodes brought out, so that a bench can break the loop
-proc bias_loop::open_subckt {text} {
+# copy of .subckt name as copy, where each cut {instance terminal old new}
+# moves one terminal of one instance from net old onto net new. The new nets,
+# then the nodes in outside, become ports after the original ones.
+proc bias_loop::split_subckt {text name copy cuts outside what} {
     regsub -all {\n\+} $text { } text
     set body {}
     set inside 0
     set found {}
+    set new {}
+    foreach cut $cuts {
+        lappend new [lindex $cut 3]
+    }
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $fields 0]]
         if {!$inside} {
-            if {$first eq ".subckt" && [lindex $fields 1] eq "bias"} {
+            if {$first eq ".subckt" && [lindex $fields 1] eq $name} {
                 set inside 1
-                lappend body [join [concat .subckt bias_open [lrange $fields 2 end] amp_inp amp_inn branch_a branch_b]]
+                lappend body [join [concat .subckt $copy [lrange $fields 2 end] $new $outside]]
             }
             continue
         }
         if {$first eq ".ends"} {
             lappend body .ends
-            if {[llength $found] != 2} {
-                error "bias_loop: amplifier inputs not found in bias"
+            if {[llength $found] != [llength $cuts]} {
+                error "bias_loop: $what not found in $name"
             }
             return [join $body \n]
         }
-        switch -- $first {
-            xmamp_p { lset fields 2 amp_inp; lappend found p; set line [join $fields] }
-            xmamp_n { lset fields 2 amp_inn; lappend found n; set line [join $fields] }
+        foreach cut $cuts {
+            lassign $cut instance terminal old net
+            if {$first ne [string tolower $instance]} continue
+            if {[lindex $fields $terminal] ne $old} {
+                error "bias_loop: $instance terminal $terminal is '[lindex $fields $terminal]', not $old"
+            }
+            lset fields $terminal $net
+            lappend found $instance
+            set line [join $fields]
         }
         lappend body $line
     }
-    error "bias_loop: no complete .subckt bias"
+    error "bias_loop: no complete .subckt $name"
+}
+
+# copy of .subckt bias as bias_open, with the amplifier gates on new ports
+# and the two branch nodes brought out, so that a bench can break the loop
+proc bias_loop::open_subckt {text} {
+    split_subckt $text bias bias_open {{xmamp_p 2 branch_b amp_inp} {xmamp_n 2 branch_a amp_inn}} \
+        {branch_a branch_b} "amplifier inputs"
 }
 
 # phase margin in degrees at the first fall of |T| through 1; phases in
@@ -61,35 +80,52 @@ proc bias_loop::phase_margin {freqs mags phases} {
     error "bias_loop: loop gain never falls through unity"
 }
 
-proc bias_loop::run {} {
+# runs benches/NAME.sp in the run folder, with the header, the cells and the
+# open copies after its title. Its tables are deleted first, so that a failed
+# run leaves none behind.
+proc bias_loop::simulate {name copies tables} {
     global env
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set handle [open $env(SIGNOFF_NETLIST) r]
-    set netlist [read $handle]
-    close $handle
-    set handle [open [file join $root benches bias_loop.sp] r]
+    variable root
+    set handle [open [file join $root benches $name.sp] r]
     set lines [split [read $handle] \n]
     close $handle
 
-    set deck [file join $env(SIGNOFF_DIR) bias_loop_run.sp]
+    set deck [file join $env(SIGNOFF_DIR) ${name}_run.sp]
     set handle [open $deck w]
     puts $handle [lindex $lines 0]
     puts $handle ".include $env(SIGNOFF_HEADER)"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
-    puts $handle [open_subckt $netlist]
+    puts $handle $copies
     puts $handle [join [lrange $lines 1 end] \n]
     close $handle
 
-    set table [file join $env(SIGNOFF_DIR) bias_loop.txt]
-    file delete $table
-    cd $env(SIGNOFF_DIR)
-    if {[catch {exec ngspice -b $deck > [file join $env(SIGNOFF_DIR) bias_loop.log] 2>@1} message]} {
-        puts stderr "bias_loop: ngspice failed: $message"
-        exit 1
+    foreach table $tables {
+        file delete [file join $env(SIGNOFF_DIR) $table]
     }
-    set rows [wave::read_table $table]
-    set margin [phase_margin [wave::column $rows 0] [wave::column $rows 1] [wave::column $rows 2]]
-    puts [format "phase_margin_deg = %.2f" $margin]
+    cd $env(SIGNOFF_DIR)
+    if {[catch {exec ngspice -b $deck > [file join $env(SIGNOFF_DIR) $name.log] 2>@1} message]} {
+        error "$name: ngspice failed: $message"
+    }
+    set paths {}
+    foreach table $tables {
+        lappend paths [file join $env(SIGNOFF_DIR) $table]
+    }
+    return $paths
+}
+
+# margin of a table of frequency, |T| and the phase of T in degrees
+proc bias_loop::table_margin {path} {
+    set rows [wave::read_table $path]
+    phase_margin [wave::column $rows 0] [wave::column $rows 1] [wave::column $rows 2]
+}
+
+proc bias_loop::run {} {
+    global env
+    set handle [open $env(SIGNOFF_NETLIST) r]
+    set netlist [read $handle]
+    close $handle
+    set table [simulate bias_loop [open_subckt $netlist] bias_loop.txt]
+    puts [format "phase_margin_deg = %.2f" [table_margin $table]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

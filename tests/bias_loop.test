@@ -81,4 +81,36 @@ test bias_loop-9 {a netlist without bias fails} -body {
     bias_loop::open_subckt ".subckt other a b\n.ends\n"
 } -returnCodes error -match glob -result {*no complete*}
 
+test bias_loop-10 {a cut on a net other than the one named fails} -body {
+    bias_loop::split_subckt $netlist bias bias_open {{xmamp_p 2 branch_a amp_inp}} {} "amplifier input"
+} -returnCodes error -match glob -result {*terminal 2 is 'branch_b', not branch_a*}
+
+test bias_loop-11 {a split with no cut renames the subckt and adds the ports} -body {
+    lindex [split [bias_loop::split_subckt $netlist bias bias_copy {} tail "nothing"] \n] 0
+} -result {.subckt bias_copy vdd vss en ivco tail}
+
+proc write_table {name rows} {
+    set path [makeFile {} $name]
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle [join $row]
+    }
+    close $handle
+    return $path
+}
+
+test bias_loop-12 {margin read from a wrdata table} -body {
+    lassign [two_pole 1000 1e3 1e6] freqs mags phases
+    set rows {}
+    foreach f $freqs m $mags p $phases {
+        lappend rows [list $f $m $f $p]
+    }
+    set margin [bias_loop::table_margin [write_table loop_known.txt $rows]]
+    expr {abs($margin - [exact_margin 1000 1e3 1e6]) < 0.2}
+} -result 1
+
+test bias_loop-13 {a table with a missing phase fails} -body {
+    bias_loop::table_margin [write_table loop_garbled.txt {{1e3 10 1e3 0} {1e4 5 1e4} {1e5 0.5 1e5 -90}}]
+} -returnCodes error -match glob -result {*row of 3 fields*}
+
 cleanupTests
