@@ -204,11 +204,11 @@ C {lab_pin.sym} 360 1430 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 360 1400 0 1 {name=l118 lab=vss}
 T {sinks one latch current} 380 1438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1400 0 0 {name=Ms1b w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1370 0 1 {name=l119 lab=b1n}
+C {lab_pin.sym} 700 1370 0 1 {name=l119 lab=b1p}
 C {lab_pin.sym} 660 1400 0 0 {name=l120 lab=startb}
 C {lab_pin.sym} 700 1430 0 1 {name=l121 lab=k1b}
 C {lab_pin.sym} 700 1400 0 1 {name=l122 lab=vss}
-T {reset switch} 720 1438 0 0 0.2 0.2 {}
+T {reset switch, holds b1 equal to a1 so that a part phase at release moves only a1} 720 1438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1400 0 0 {name=Mk1b w=20u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 1370 0 1 {name=l123 lab=k1b}
 C {lab_pin.sym} 1000 1400 0 0 {name=l124 lab=vbt}
@@ -217,11 +217,11 @@ C {lab_pin.sym} 1040 1400 0 1 {name=l126 lab=vss}
 T {sinks one latch current} 1060 1438 0 0 0.2 0.2 {}
 T {stage 2 clock coupling and reset offsets, from the tail bias so that they are off with the bias} -40 1505 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cc2_p w=13e-6 l=13e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=l127 lab=b1p}
+C {lab_pin.sym} 0 1570 0 1 {name=l127 lab=b1n}
 C {lab_pin.sym} 0 1630 0 1 {name=l128 lab=g2p}
-T {0.25 pF} 40 1638 0 0 0.2 0.2 {}
+T {0.25 pF, from b1n: the first b1 edge after release clocks the output} 40 1638 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1600 0 0 {name=Cc2_n w=13e-6 l=13e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 340 1570 0 1 {name=l129 lab=b1n}
+C {lab_pin.sym} 340 1570 0 1 {name=l129 lab=b1p}
 C {lab_pin.sym} 340 1630 0 1 {name=l130 lab=g2n}
 T {as Cc2_p} 380 1638 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 1600 0 0 {name=Rb2_p w=0.5e-6 l=38e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
