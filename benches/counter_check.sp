@@ -32,7 +32,9 @@ xload_upb upb vss cparasitic c=10f
 xload_dn dn vss cparasitic c=10f
 xload_dnb dnb vss cparasitic c=10f
 
-.tran 10p 330n
+* a 10 ps step held every step at 10 ps over the whole run; 50 ps leaves the
+* edges to the step control
+.tran 50p 330n
 
 .control
 run

@@ -20,9 +20,17 @@ rband0 band0_source band0 1k
 vtune_source vtune_drive 0 {vdd - 0.6}
 rtune vtune_drive vtune 1.4k
 
+* the bias and the prescaler as schematics where the configuration does not
+* list them (the drawn core's own)
+.include build/netlist/bias.spice
+.include build/netlist/prescaler.spice
+
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
 xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
 xcoil tank_p tank_n vdd coil
+* wiring outside the drawn core, as in hulver_pll
+xwire_p tank_p 0 cparasitic C=100f
+xwire_n tank_n 0 cparasitic C=100f
 xprescaler vdd 0 tank_p tank_n start idiv outp outn prescaler
 xload_outp outp 0 cparasitic C=20f
 xload_outn outn 0 cparasitic C=20f
@@ -41,8 +49,10 @@ vkick kick 0 dc 0 trrandom(2 100p 0 1 0)
 bkick tank_p tank_n i = {sqrt(4 * 1.380649e-23 / 460 / 200p)} * sqrt(temper + 273.15) * v(kick)
 
 .save v(en) v(tank_p) v(tank_n)
+* trapezoidal integration, as in the other vco benches
+.options method=trap
 .control
-tran 10p 260n 0 10p
+tran 20p 260n 0 20p
 let vd = v(tank_p) - v(tank_n)
 meas tran amplitude_v max vd from=220n to=260n
 wrdata vco_startup.txt v(en) vd

@@ -50,27 +50,19 @@ C {lab_pin.sym} 320 400 0 0 {name=l26 lab=tank_n}
 C {lab_pin.sym} 360 430 0 1 {name=l27 lab=vtune}
 C {lab_pin.sym} 360 400 0 1 {name=l28 lab=vtune}
 T {well on vtune, off the tank} 380 438 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 400 0 0 {name=Cfix w=31.5e-6 l=31.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 400 0 0 {name=Cfix_a w=22.65e-6 l=22.65e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 680 370 0 1 {name=l29 lab=tank_p}
 C {lab_pin.sym} 680 430 0 1 {name=l30 lab=tank_n}
-T {puts 916 MHz near vpre in band 2 or 3 at tt} 720 438 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 400 0 0 {name=Cwire_p C=250f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 1 {name=l31 lab=tank_p}
-C {lab_pin.sym} 1020 430 0 1 {name=l32 lab=vss}
-T {tank wiring} 1060 438 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 400 0 0 {name=Cwire_n C=250f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 370 0 1 {name=l33 lab=tank_n}
-C {lab_pin.sym} 1360 430 0 1 {name=l34 lab=vss}
-T {tank wiring} 1400 438 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 400 0 0 {name=Cwire_t C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 1700 430 0 1 {name=l36 lab=vss}
-T {tail wiring} 1740 438 0 0 0.2 0.2 {}
+T {half of Cfix, puts 916 MHz near vpre in band 2 or 3 at tt} 720 438 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 400 0 0 {name=Cfix_b w=22.65e-6 l=22.65e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l31 lab=tank_n}
+C {lab_pin.sym} 1020 430 0 1 {name=l32 lab=tank_p}
+T {antiparallel to Cfix_a, so each side carries one bottom plate} 1060 438 0 0 0.2 0.2 {}
 T {band bank, band0} -40 505 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb0_p w=17e-6 l=17e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb0_p w=18.5e-6 l=18.5e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l37 lab=tank_p}
 C {lab_pin.sym} 0 630 0 1 {name=l38 lab=b0_p}
-T {0.43 pF, a step of about 30 MHz covers the 17% corner spread} 40 638 0 0 0.2 0.2 {}
+T {0.51 pF, a step of about 30 MHz covers the 17% corner spread} 40 638 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=Msw0_p w=48u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 570 0 1 {name=l39 lab=b0_p}
 C {lab_pin.sym} 320 600 0 0 {name=l40 lab=band0}
@@ -83,7 +75,7 @@ C {lab_pin.sym} 660 600 0 0 {name=l44 lab=band0}
 C {lab_pin.sym} 700 630 0 1 {name=l45 lab=b0_p}
 C {lab_pin.sym} 700 600 0 1 {name=l46 lab=vdd}
 T {holds the off switch reverse biased} 720 638 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 600 0 0 {name=Cb0_n w=17e-6 l=17e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 600 0 0 {name=Cb0_n w=18.5e-6 l=18.5e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l47 lab=tank_n}
 C {lab_pin.sym} 1020 630 0 1 {name=l48 lab=b0_n}
 T {as Cb0_p} 1060 638 0 0 0.2 0.2 {}
@@ -100,10 +92,10 @@ C {lab_pin.sym} 1720 630 0 1 {name=l55 lab=b0_n}
 C {lab_pin.sym} 1720 600 0 1 {name=l56 lab=vdd}
 T {as Mpu0_p} 1740 638 0 0 0.2 0.2 {}
 T {band bank, band1} -40 705 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Cb1_p w=24e-6 l=24e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Cb1_p w=26.1e-6 l=26.1e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l57 lab=tank_p}
 C {lab_pin.sym} 0 830 0 1 {name=l58 lab=b1_p}
-T {0.86 pF, two steps} 40 838 0 0 0.2 0.2 {}
+T {1.02 pF, two steps} 40 838 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=Msw1_p w=96u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 770 0 1 {name=l59 lab=b1_p}
 C {lab_pin.sym} 320 800 0 0 {name=l60 lab=band1}
@@ -116,7 +108,7 @@ C {lab_pin.sym} 660 800 0 0 {name=l64 lab=band1}
 C {lab_pin.sym} 700 830 0 1 {name=l65 lab=b1_p}
 C {lab_pin.sym} 700 800 0 1 {name=l66 lab=vdd}
 T {holds the off switch reverse biased} 720 838 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 800 0 0 {name=Cb1_n w=24e-6 l=24e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 800 0 0 {name=Cb1_n w=26.1e-6 l=26.1e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l67 lab=tank_n}
 C {lab_pin.sym} 1020 830 0 1 {name=l68 lab=b1_n}
 T {as Cb1_p} 1060 838 0 0 0.2 0.2 {}

@@ -3,14 +3,8 @@ source [file join [file dirname [file normalize [info script]]] vco.tcl]
 namespace eval phase_noise {
     namespace export leeson resonance noise_factor read_printed
     variable offset_hz 1e6
-    # device totals of the pair and the tail with its mirror and filter
-    variable devices {
-        onoise_n.xvco.xm1.nsg13_lv_nmos
-        onoise_n.xvco.xm2.nsg13_lv_nmos
-        onoise_n.xvco.xmtail.nsg13_lv_nmos
-        onoise_n.xvco.xmdiode.nsg13_lv_nmos
-        onoise_n.xvco.xrfilt.nr1
-    }
+    # noise device inside each kit model's subcircuit
+    variable inner {sg13_lv_nmos nsg13_lv_nmos rppd nr1}
 }
 
 # single-sideband phase noise in dBc/Hz
@@ -84,6 +78,78 @@ proc phase_noise::read_printed {path} {
     return $values
 }
 
+# noise totals of the pair, the tail, its mirror diode and filter resistor
+# in .subckt vco_core, found by their connections, since an extracted core
+# names its devices and inner nets by number
+proc phase_noise::devices {netlist {instance xvco}} {
+    variable inner
+    regsub -all {\n\+} $netlist { } netlist
+    set inside 0
+    set lines {}
+    foreach line [split $netlist \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $fields]} continue
+        if {!$inside} {
+            set inside [expr {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "vco_core"}]
+            continue
+        }
+        if {[lindex $fields 0] eq ".ends"} {
+            set inside 2
+            break
+        }
+        lappend lines $fields
+    }
+    if {$inside != 2} {
+        error "phase_noise: no complete .subckt vco_core"
+    }
+
+    # pair: each gate on one tank side and a channel end on the other; their
+    # shared end is the tail node
+    set found {pair {} tail {} diode {} filter {}}
+    set tail {}
+    set tail_gate {}
+    foreach fields $lines {
+        lassign $fields name drain gate source
+        if {[lindex $fields 5] eq "sg13_lv_nmos" && $gate in {tank_p tank_n}} {
+            set other [expr {$gate eq "tank_p" ? "tank_n" : "tank_p"}]
+            if {$drain eq $other || $source eq $other} {
+                dict lappend found pair $name
+                lappend tail [expr {$drain eq $other ? $source : $drain}]
+            }
+        } elseif {[lindex $fields 4] eq "rppd" && "ivco" in [lrange $fields 1 2]} {
+            dict lappend found filter $name
+            set tail_gate [lindex [lsearch -all -inline -not -exact [lrange $fields 1 2] ivco] 0]
+        }
+    }
+    set tail [lsort -unique $tail]
+    if {[llength $tail] > 1} {
+        error "phase_noise: the pair's sources are on more than one net: $tail"
+    }
+
+    foreach fields $lines {
+        lassign $fields name drain gate source
+        if {[lindex $fields 5] ne "sg13_lv_nmos"} continue
+        if {$gate eq $tail_gate && [lsort [list $drain $source]] eq [lsort [list $tail vss]]} {
+            dict lappend found tail $name
+        } elseif {$drain eq "ivco" && $gate eq "ivco"} {
+            dict lappend found diode $name
+        }
+    }
+
+    set keys {}
+    foreach part {pair tail diode filter} {
+        set names [dict get $found $part]
+        if {![llength $names]} {
+            error "phase_noise: no $part device in vco_core"
+        }
+        set model [expr {$part eq "filter" ? "rppd" : "sg13_lv_nmos"}]
+        foreach name $names {
+            lappend keys onoise_n.$instance.$name.[dict get $inner $model]
+        }
+    }
+    return $keys
+}
+
 # F = 1 + (pair and tail current noise referred to the tank) / (4kT / Rp);
 # contributions are output densities in V^2/Hz, referred back through the
 # gain that the total output and input densities give
@@ -151,15 +217,16 @@ proc phase_noise::write_decks {folder band vpre carrier} {
 }
 
 proc phase_noise::run {} {
-    variable devices
     variable offset_hz
-    set vdd [vco::setting SIGNOFF_VDD]
-    set vpre [format %.4g [expr {$vdd - 0.6}]]
+    set handle [open [vco::setting SIGNOFF_NETLIST] r]
+    set devices [devices [read $handle]]
+    close $handle
     set kelvin [expr {[vco::setting SIGNOFF_TEMP 27] + 273.15}]
 
     lassign [vco::search pick] band points
     set carrier [dict get $points $band frequency]
     set amplitude [dict get $points $band amplitude]
+    set vpre [format %.4g [dict get $points $band vtune]]
 
     set folder [file join [vco::setting SIGNOFF_DIR] small_signal]
     file mkdir $folder

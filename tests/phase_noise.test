@@ -70,7 +70,8 @@ test phase_noise-8 {noise factor from device noise referred to the tank} -body {
 
 test phase_noise-9 {a device missing from the noise run fails} -body {
     set printed [phase_noise::read_printed [file join $cases phase_noise_printed.txt]]
-    phase_noise::noise_factor $printed $phase_noise::devices 500 300
+    set devices {onoise_n.xvco.xm1.nsg13_lv_nmos onoise_n.xvco.xm2.nsg13_lv_nmos onoise_n.xvco.xmtail.nsg13_lv_nmos onoise_n.xvco.xmdiode.nsg13_lv_nmos}
+    phase_noise::noise_factor $printed $devices 500 300
 } -returnCodes error -match glob -result {*no onoise_n.xvco.xmdiode*}
 
 test phase_noise-10 {garbled noise log fails} -body {
@@ -80,5 +81,60 @@ test phase_noise-10 {garbled noise log fails} -body {
 test phase_noise-11 {missing noise log fails} -body {
     phase_noise::read_printed [file join $cases phase_noise_missing.txt]
 } -returnCodes error -match glob -result {*no such file*}
+
+test phase_noise-devices-1 {schematic names of the pair, tail, diode and filter} -body {
+    phase_noise::devices [join {
+        ".subckt other a b"
+        "XM1 a b tail vss sg13_lv_nmos w=1u l=1u ng=1 m=1"
+        ".ends"
+        ".subckt vco_core vdd vss tank_p tank_n vtune band1 band0 ivco"
+        "XM1 tank_p tank_n tail vss sg13_lv_nmos w=40u l=0.13u ng=20 m=1"
+        "XM2 tank_n tank_p tail vss sg13_lv_nmos w=40u l=0.13u ng=20 m=1"
+        "XMtail tail tailg vss vss sg13_lv_nmos w=80u l=0.5u ng=40 m=1"
+        "XMdiode ivco ivco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1"
+        "XRfilt ivco tailg vss rppd w=0.5e-6 l=20e-6 m=1 b=0"
+        "XMsw0_p b0_p band0 vss vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1"
+        "XMvar_p vtune tank_p vtune vtune sg13_lv_pmos w=680u l=0.5u ng=68 m=1"
+        ".ends"} \n]
+} -result {onoise_n.xvco.xm1.nsg13_lv_nmos onoise_n.xvco.xm2.nsg13_lv_nmos onoise_n.xvco.xmtail.nsg13_lv_nmos onoise_n.xvco.xmdiode.nsg13_lv_nmos onoise_n.xvco.xrfilt.nr1}
+
+test phase_noise-devices-2 {extracted fingers in either orientation, and a shorted dummy left out} -body {
+    phase_noise::devices [join {
+        ".subckt vco_core vdd vss tank_p tank_n vtune band1 band0 ivco"
+        "X1 tank_p tank_n tail vss sg13_lv_nmos ad=0.38p w=2u l=0.13u"
+        "X2 tail tank_p tank_n vss sg13_lv_nmos ad=0.38p w=2u l=0.13u"
+        "X3 tail tail tail vss sg13_lv_nmos w=2u l=0.13u"
+        "X4 vss tailg tail vss sg13_lv_nmos w=2u l=0.5u"
+        "X5 ivco ivco vss vss sg13_lv_nmos w=2u l=0.5u"
+        "X6 tailg ivco vss rppd l=20u"
+        "Cw0 tank_p vss 1e-15"
+        ".ends"} \n]
+} -result {onoise_n.xvco.x1.nsg13_lv_nmos onoise_n.xvco.x2.nsg13_lv_nmos onoise_n.xvco.x4.nsg13_lv_nmos onoise_n.xvco.x5.nsg13_lv_nmos onoise_n.xvco.x6.nr1}
+
+test phase_noise-devices-3 {a core without its tail fails} -body {
+    phase_noise::devices [join {
+        ".subckt vco_core vdd vss tank_p tank_n vtune band1 band0 ivco"
+        "X1 tank_p tank_n tail vss sg13_lv_nmos w=2u l=0.13u"
+        "X5 ivco ivco vss vss sg13_lv_nmos w=2u l=0.5u"
+        "X6 tailg ivco vss rppd l=20u"
+        ".ends"} \n]
+} -returnCodes error -match glob -result {*no tail device*}
+
+test phase_noise-devices-4 {a netlist without vco_core fails} -body {
+    phase_noise::devices ".subckt bias a b\n.ends"
+} -returnCodes error -match glob -result {*no complete .subckt vco_core*}
+
+test phase_noise-devices-5 {inner nets named by number, as the merged extraction gives them} -body {
+    phase_noise::devices [join {
+        ".subckt vco_core vdd vss tank_p tank_n vtune band1 band0 ivco"
+        "XM1 a_n2172_6820_ tank_n tank_p vss sg13_lv_nmos w=4e-05 l=0.13u ng=20"
+        "XM2 a_n2172_6820_ tank_p tank_n vss sg13_lv_nmos w=4e-05 l=0.13u ng=20"
+        "XM5 a_n2172_6820_ a_n2690_4720_ vss vss sg13_lv_nmos w=8e-05 l=0.5u ng=40"
+        "XM6 a_6168_10968_ band0 vss vss sg13_lv_nmos w=4.8e-05 l=0.13u ng=8"
+        "XM11 a_n2172_6820_ a_n2172_6820_ a_n2172_6820_ vss sg13_lv_nmos w=4e-06 l=0.13u ng=2"
+        "XM14 ivco ivco vss vss sg13_lv_nmos w=2e-06 l=0.5u ng=1"
+        "X100 a_n2690_4720_ ivco vss rppd l=20u w=0.5u"
+        ".ends"} \n]
+} -result {onoise_n.xvco.xm1.nsg13_lv_nmos onoise_n.xvco.xm2.nsg13_lv_nmos onoise_n.xvco.xm5.nsg13_lv_nmos onoise_n.xvco.xm14.nsg13_lv_nmos onoise_n.xvco.x100.nr1}
 
 cleanupTests
