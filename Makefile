@@ -1,5 +1,6 @@
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
@@ -9,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter lock lock-cold test tcltest signoff plots clean
+.PHONY: all netlists counter layout lock lock-cold lock-reference tune-wiring test tcltest signoff plots clean
 
 all: netlists lock
 
@@ -34,29 +35,94 @@ build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl scripts/sp
 	@mkdir -p build/netlist build/counter
 	TMPDIR=/tmp yosys -q -c scripts/synth_counter.tcl >build/counter/yosys.log 2>&1 || { tail -n 30 build/counter/yosys.log; exit 1; }
 
-lock: netlists
+layout: build/layout/vco_core.gds build/pex/vco_core.spice
+
+# Magic writes rppd without EXTBlock, which the DRC deck and the extraction
+# both need, so the GDS is finished with klayout
+build/layout/vco_core.gds: layout/vco_core.tcl scripts/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/vco_core.tcl </dev/null >build/layout/vco_core.log 2>&1
+	@test -s $@ || { tail -n 30 build/layout/vco_core.log; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
+
+# the core's extraction with its fingers merged, which the benches simulate
+build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl scripts/pex_merge.tcl build/netlist/vco_core.spice
+	@mkdir -p build/pex
+	@rm -f $@ build/pex/vco_core.magic.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/extract.tcl </dev/null >build/pex/extract.log 2>&1
+	@test -s build/pex/vco_core.magic.spice || { tail -n 30 build/pex/extract.log; exit 1; }
+	tclsh scripts/pex_merge.tcl vco_core build/pex/vco_core.magic.spice build/netlist/vco_core.spice $@
+
+lock: netlists layout
 	signoff sim signoff/hulver.toml lock --corner tt
 
 # the lock from a filter left at 0.1 V by a cold supply, outside CI
-lock-cold: netlists
+lock-cold: netlists layout
 	signoff sim signoff/hulver.toml lock_cold --corner tt
+
+# the lock run with the finer step and tighter tolerance that the lock
+# bench's own settings were checked against, outside CI
+lock-reference: netlists layout
+	signoff sim signoff/hulver.toml lock_reference --corner tt -j 1 --out build/signoff/lock_reference
+
+# the band plan's margin at the mixed corners with the wiring outside the
+# core 100 fF below and above its estimate, outside CI
+tune-wiring: netlists layout
+	signoff sim signoff/hulver.toml tune --corner fast_mos_slow_rc,slow_mos_fast_rc \
+	  --at wire=0f,100f,200f -j 2 --out build/signoff/tune_wiring
+
+# supply and temperature crossings of the locked corners, outside CI, as
+# NAME:CORNER:SETTING with one --at for each setting
+CROSSINGS := fast_1v08_85c:fast:vdd=1.08 \
+             slow_1v32_85c:slow:vdd=1.32:temp=85 \
+             fast_1v32_m20c:fast:temp=-20 \
+             tt_1v08_m20c:tt:vdd=1.08:temp=-20 \
+             tt_1v08_85c:tt:vdd=1.08:temp=85 \
+             tt_1v32_m20c:tt:vdd=1.32:temp=-20 \
+             tt_1v32_85c:tt:vdd=1.32:temp=85
+
+# one run from a line of build/crossings/runs, logged with its command and
+# exit code; a failed run never stops the others
+CROSSING_RUN = log=build/crossings/$$0/$$1.log; shift; mkdir -p build/crossings/$$0; \
+  echo "$$*" >$$log; "$$@" >>$$log 2>&1; echo "exit $$?" >>$$log
+
+# The project's command benches run two decks at once, so they run one at a
+# time and the deck benches two at a time, which keeps to two simulations.
+.PHONY: crossings
+crossings: netlists layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' >build/crossings/started
+	tclsh scripts/crossings.tcl runs signoff/hulver.toml build/crossings $(CROSSINGS) >build/crossings/runs
+	sed -n 's/^command //p' build/crossings/runs | xargs -L 1 sh -c '$(CROSSING_RUN)'
+	sed -n 's/^deck //p' build/crossings/runs | xargs -L 1 -P 2 sh -c '$(CROSSING_RUN)'
+	tclsh scripts/crossings.tcl table signoff/hulver.toml build/crossings doc/crossings.rst $(CROSSINGS)
 
 test: netlists tcltest signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+# the configurations run side by side, each into its own log, printed in turn
+signoff: netlists layout
+	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config >build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; status=0; for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/logs/signoff-$${entry#*:}.log; \
 	done; exit $$status
 
 clean:
 	rm -rf build spec
 
-# doc/*.png from a tune run here and the lock run that `make lock` left
-plots: netlists
+# doc/*.png from a tune run here, the lock run that `make lock` left and the
+# drawn core
+plots: netlists layout
 	@mkdir -p build/plots
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png
 	signoff sim signoff/hulver.toml tune --corner tt --out build/plots/tune
 	tclsh scripts/plots.tcl tune build/plots/tune/spec/tune/tt/command.log build/plots/tune_tt.dat
 	tclsh scripts/plots.tcl lock build/signoff/hulver.sim.lock/spec/lock/tt/loop/loop.txt build/plots/lock_tt.dat

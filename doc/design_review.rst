@@ -134,3 +134,72 @@ Cases from the second review
      - A bias_loop bench breaks the loop at the amplifier's inputs with every mirror gate
        attached; bias_startup times the last entry into a band of 10% around the final value.
      - ``bias_loop`` (row bias_stability) and ``bias_startup`` benches.
+
+Findings after the first cut
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The first fb edge is late on its ref edge by the release latency (start flip-flop,
+       prescaler release, cml2cmos and the counter's flip-flop), which ref's path does not have.
+     - serious
+     - The lock bench prints first_fb_offset_ns, the delay from the ref edge nearest the first fb
+       edge after start to that edge. The start-phase sweep with this latency and the replica of
+       the release path, if the sweep needs it, wait for the loop model.
+     - ``lock`` bench at every corner (first_fb_offset_ns); lock_start_phase is listed in
+       signoff/pending.
+   * - R12
+     - The VCO's phase at release is unknown to the model, so the lock bench cannot be placed at
+       the model's worst start phase and model_agreement can fail by chance.
+     - serious
+     - Waits for the loop model: a pre-run to release with the same seed, ref shifted to the worst
+       phase within a stated guard.
+     - Listed in signoff/pending as lock_start_phase and model_agreement.
+   * - R13
+     - Six whole-loop runs of 27 CPU-minutes each do not fit 2 cores in CI's 120 minutes.
+     - serious
+     - The lock run uses the trapezoidal rule with a 35 ps step, reltol 1e-3 and KLU, checked at tt
+       against the earlier settings, which ``make lock-reference`` keeps. The configurations run
+       side by side in ``make test``.
+     - README's table of CPU-minutes from a clean-clone CI run; doc/failures.rst (lock run time).
+   * - R14
+     - The schematic's 250 fF of tank wiring a side is more than a compact core extracts, so the
+       band plan moves on extraction.
+     - serious
+     - vco_core is drawn (layout/vco_core.tcl), its wire loads are gone, the wiring outside the core
+       is a stated 100 fF a side at the top level, Cfix is two antiparallel halves, and the band
+       plan is re-centred on the extracted core.
+     - ``tune`` bench on the extracted core at the five corners (row tuning_range); README
+       (extracted wiring against the estimate).
+   * - R15
+     - The band was picked at an ideal vdd - 0.6 V, while the bias holds vpre only within 50 mV.
+     - serious
+     - The band search drives vtune from the bias's own vpre in the same netlist and corner; vpre's
+       offset with mismatch is a row. Its place in the model's start sweep waits for the model.
+     - ``lock`` bench (vpre_v, band_pick); ``bias_mismatch`` bench (row vpre_offset).
+   * - R16
+     - At 1.32 V the lock point could leave 0.3 to 0.85 V.
+     - minor
+     - The lock bench prints vtune_lock_v, the mean of vtune over 1.5 to 2.0 us.
+     - ``lock`` bench at every corner (row vtune_lock).
+   * - R17
+     - The vpre driver is a feedback amplifier without a stability row, and its load falls from
+       the filter to its own node at start.
+     - minor
+     - A bench breaks its loop at the drive gate at both loads. It had 52.1 degrees after start at
+       slow_mos_fast_rc, so the hold capacitor on vpre grew from 5 to 22 pF.
+     - ``vpre_loop`` bench (row vpre_stability).
+   * - R18
+     - Magic writes rppd without EXTBlock and needs 'bar 0'.
+     - minor
+     - ``make layout`` adds EXTBlock over the core's rppd with scripts/extblock.py, and the
+       layout script draws its resistor with bar 0.
+     - ``signoff run signoff/vco_core.toml`` (drc and lvs).

@@ -33,6 +33,14 @@ Standby current over the limit
    A 1 Mohm standby divider drew 2.9 uA at the fast corner, over the 2 uA limit. It is now
    1.6 Mohm (1.71 uA at fast).
 
+vpre driver margin after start
+   Once start opens the precharge switches, vpre carries only its own hold capacitor. With
+   5 pF there the driver's loop (the follower and the 60 um drive transistor, broken at the
+   drive gate in the ``vpre_loop`` bench) had 52.1 to 55.2 degrees over the five corners, because
+   its unity gain at about 70 MHz sat close to the pole at the drive gate. The hold capacitor is
+   now 120 um square (about 22 pF), which gives 66.5 degrees at slow_mos_fast_rc, the worst
+   corner, and at least 93 degrees while the filter is attached.
+
 A measure hid a node
    A meas named ``vpre`` hid ``v(vpre)`` from a later ``wrdata``. Measure names now differ from
    node names.
@@ -47,6 +55,34 @@ Second stage never started
    Each latch now has a tail current source, with the AC-coupled clock gates biased 0.3 V above the
    tail mirror's gate, a footer switch under the clock pair for the reset, and a wide holding pair
    in the second stage.
+
+Prescaler release with mismatch
+   The ``vco_mismatch`` bench, which releases the prescaler from the VCO at the bottom of the
+   lowest band, gave a runt at the output right after release in 1 of 5 samples at tt. A scratch
+   sweep of the release time over one cycle of an 850 MHz clock of 0.25 V a side, without
+   mismatch, showed the same runt at one release phase. While held, latch B of the first stage
+   rested opposite to latch A, so a release late in its tracking phase gave a part toggle of b1,
+   which the coupling capacitors passed to the second stage's clock.
+
+   First attempt: latch B's reset switch moved to b1p, so that b1 rests equal to a1 and only
+   latch A moves in a part phase, with the second stage's clock offsets swapped to match. The
+   second stage then toggled at once at release in 5 of 11 release phases.
+
+   Second attempt, kept: the same reset with the second stage clocked from b1 through crossed
+   coupling capacitors (b1n to g2p, b1p to g2n) and the offsets as before, so that the first full
+   b1 edge after release clocks the output. The release sweep is clean at all 11 phases (first
+   output edge 0.29 to 1.28 ns after release, half periods within 60 ps), prescaler_release gives
+   9.5 to 19.1 ps at the five corners, and 23 of the 25 mismatch samples divided correctly (24 of 25
+   once the VCO benches moved to trapezoidal integration). The failing samples, all at
+   slow_mos_fast_rc, show the second stage's clock near zero just after release, where b1 sags
+   from its held level while the first stage's tails take over from the reset sinks.
+
+   Third attempt: the second stage's clock offsets 1.5 times stronger cleared every mismatch
+   sample at tt and slow_mos_fast_rc, but at fast the prescaler then lost a toggle at release
+   (prescaler_release 1562 ps). At 1.25 times, 4 of 25 mismatch samples failed at fast. The offsets
+   are back at their first size, and the row stays listed in signoff/pending. A release retimed
+   to the tank, so that the first stage always starts at the same clock phase, is the fix left to
+   try.
 
 Tails dropped out at release
    With the tails gated at their gates, the tail line took about 2 ns to recharge from the 50 uA
@@ -74,8 +110,46 @@ Tuning range at slow_mos_fast_rc
    17 and 24 um square in place of 14 and 20 um, and the margin is 6.7 MHz at that corner, 35.5 MHz
    at tt and 50.3 MHz at fast.
 
+VCO core layout
+---------------
+
+One device for every finger
+   Magic extracts the drawn core as one device for every finger: 279 instances in place of the
+   schematic's 22. The lock run then took 18 CPU-minutes for the loop alone at tt, about 40%
+   more than with the schematic core. The kit's models also apply their outer fringe term once
+   for every instance and divide it by ng within one, so a per-finger netlist carries the
+   varactor array's fringe 68 times: at 0.6 V a varactor side read 1.130 pF as 68 instances and
+   0.995 pF as one with ng=68 (the schematic's pre-layout estimate is 1.226 pF), which put the
+   extracted tank 7.5 MHz lower. ``make layout`` now extracts the core in Magic with the sign-off
+   match's settings and merges the fingers of each device that share all four nets into one
+   instance, with widths, finger count and junction areas summed (scripts/pex_merge.tcl), as the
+   models expect of an extractor. Every capacitor of the extraction is kept, and signoff's match
+   and its capacitance check run on that netlist.
+
+Band plan after extraction
+   The extracted core carries 209 fF of wiring a side, 131 fF of it to vtune over the varactor
+   arrays, against the 250 fF that the schematic estimated, and 100 fF more stays outside the core
+   at the top level. On the merged extraction the lowest band began at 894.5 MHz at vtune 0.3 V at
+   slow_mos_fast_rc (cover margin -4.5 MHz), while fast_mos_slow_rc kept 24.4 MHz at the top. A
+   uniform change of Cfix could not give both mixed corners 100 fF of room, because the bottom
+   moves 6.5 MHz and the top 9.8 MHz per 100 fF. The band capacitors grew from 17 and 24 um to
+   18.5 and 26.1 um square, which lowers the bottom of the lowest band without moving the top of
+   the highest, and Cfix grew from 22.3 to 22.65 um a half. With the outside wiring at 0, 100 and
+   200 fF the margins are 7.4, 13.5 and 15.3 MHz at slow_mos_fast_rc and 28.6, 18.8 and 9.4 MHz at
+   fast_mos_slow_rc (``make tune-wiring``).
+
 VCO benches
 -----------
+
+Prescaler judged at a swing no corner gives
+   The first prescaler mismatch bench drove the prescaler at 1 GHz with 0.9 of the smallest
+   amplitude that the tune bench prints at any corner (0.371 V, band 3 at vtune 0 V at
+   fast_mos_slow_rc, outside the control range). At fast and slow_mos_fast_rc the first stage then
+   stopped dividing even without mismatch, although the tank never swings below 0.555 V there,
+   and a scratch run at tt showed 916 and 800 MHz harder to divide than 1 GHz. The bench now
+   drives the prescaler from the VCO itself, in the lowest band at vtune 0.3 V, the smallest
+   swing and lowest frequency inside the tuning range at each corner, and the same run gives the
+   start-up row with mismatch.
 
 A seeded noise source that set the time step
    A trrandom current with a 10 ps step across the tank put a breakpoint every 10 ps for the whole
@@ -139,6 +213,41 @@ Finger width changes the device
 
 Whole loop
 ----------
+
+Standby current with a resting reference
+   With en low and the reference resting mid-supply, as a stopped or clipped-sine oscillator
+   leaves it, the pfd's input inverter and the counter's clock inputs conducted through. The
+   ``standby`` bench, which ramps ref slowly from 0 V to vdd with en low, read a rise of
+   118.95 uA at tt over 0.96 uA with ref low. The reference now enters through ref_input, a NAND
+   with en and a driver, whose NMOS stack is open while en is low. The rise is now 0.2 nA at tt
+   and 3.1 nA at the fast corners, held by the row standby_reference.
+
+Operating points through ngspice's fallback
+   At ss and -20 C the en-low operating points of the ``cp`` and ``precharge`` benches failed in
+   gmin and source stepping and ended in ngspice's transient fallback, which can leave a node
+   floating. The cp bench now sets the bandgap's branches near their unpowered level and goes
+   to gmin stepping at once, as the lock bench does. In the precharge bench the held filter
+   level fought the closed precharge switches. Nodesets on the pump's floating nodes moved the
+   failure from one corner to another, so that bench now starts from a defined state (uic):
+   every node at 0 V but the filter and vpre at 0.1 V, with en rising 10 ns later. Its figures
+   moved by at most 0.5 mV.
+
+VCO benches' run time
+   Every VCO bench integrated with Gear at a 10 ps step, and the tune bench alone took 7.2
+   CPU-minutes a corner. With the trapezoidal rule at 20 ps the tuning curve at tt moved by at most
+   0.07 MHz, the loop margin by 0.01 degree and the phase noise not at all, in about 55% of the
+   time. The counter check ran with a 10 ps step, which ngspice also took as its largest step over
+   the whole 330 ns; at 50 ps its figures are the same in 38% of the time.
+
+Lock run time and the integration method
+   The lock run took 27.7 CPU-minutes at tt with Gear integration and a 15 ps maximum step
+   (148,381 time points). Looser tolerance and KLU alone saved little, and a longer step with
+   Gear shifted the VCO's simulated frequency: at 25 ps the lock point moved 31 mV up in vtune
+   and the lock time rose 18%, at 35 ps 78 mV and 39%. The trapezoidal rule keeps an
+   oscillator's frequency much closer at the same step. The lock run now uses it with a 35 ps
+   step, reltol 1e-3 and KLU: 65,826 time points and about 12 CPU-minutes, with the mean error,
+   supply current and spur within 6 ppm, 0.02% and 0.8 dB of the reference settings and the
+   lock time within 3.5%. A 45 ps step moved the lock time by 14% and was not taken.
 
 No operating point at the cold corners
    The lock bench stopped at slow and slow_mos_fast_rc (ss, 1.08 V, -20 C) before its first time

@@ -1,0 +1,111 @@
+# CPU time of every process under a run of the project, by configuration
+# and bench. The sampler reads /proc once a second, so a process shorter
+# than that is missed; the whole run's total comes from the shell's time.
+
+namespace eval cpu_usage {
+    namespace export owner table
+    variable tick 100.0
+}
+
+# configuration and bench (or check) that a path of a run belongs to
+proc cpu_usage::owner {path} {
+    if {[regexp {/build/signoff/([^/]+)/spec/([^/]+)} $path -> config bench]} {
+        return [list $config $bench]
+    }
+    if {[regexp {/build/signoff/([^/]+)/([^/]+)} $path -> config check]} {
+        return [list $config $check]
+    }
+    if {[regexp {/build/signoff/([^/]+)$} $path -> config]} {
+        return [list $config signoff]
+    }
+    return {}
+}
+
+# one line a process: pid, start, seconds of cpu, configuration, bench
+proc cpu_usage::sample {output stop} {
+    variable tick
+    set seen [dict create]
+    while {![file exists $stop]} {
+        foreach folder [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+            if {[catch {
+                set handle [open [file join $folder stat] r]
+                set stat [read $handle]
+                close $handle
+                set cwd [file readlink [file join $folder cwd]]
+                set handle [open [file join $folder cmdline] r]
+                set command [string map {\0 { }} [read $handle]]
+                close $handle
+            }]} continue
+            set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ) $stat] + 2}] end]]
+            set seconds [expr {([lindex $fields 11] + [lindex $fields 12]) / $tick}]
+            set where {}
+            foreach path [concat [list $cwd] $command] {
+                if {[llength [set where [owner $path]]]} break
+            }
+            if {![llength $where]} continue
+            dict set seen "[file tail $folder] [lindex $fields 19]" [list $seconds {*}$where]
+        }
+        after 1000
+    }
+    set handle [open $output w]
+    dict for {key value} $seen {
+        puts $handle [concat $key $value]
+    }
+    close $handle
+}
+
+# minutes by configuration and bench from the sampler's lines, largest first
+proc cpu_usage::table {lines} {
+    set totals [dict create]
+    foreach line $lines {
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "cpu_usage: unreadable line '$line'"
+        }
+        lassign $fields - - seconds config bench
+        if {![dict exists $totals "$config $bench"]} {
+            dict set totals "$config $bench" 0.0
+        }
+        dict set totals "$config $bench" [expr {[dict get $totals "$config $bench"] + $seconds / 60.0}]
+    }
+    if {![dict size $totals]} {
+        error "cpu_usage: no process was sampled"
+    }
+    set rows {}
+    dict for {key minutes} $totals {
+        lappend rows [list {*}$key $minutes]
+    }
+    return [lsort -real -decreasing -index 2 $rows]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv mode first second
+    if {[catch {
+        switch -- $mode {
+            sample {
+                cpu_usage::sample $first $second
+            }
+            table {
+                set handle [open $first r]
+                set rows [cpu_usage::table [split [read $handle] \n]]
+                close $handle
+                set sum 0.0
+                puts "| configuration | bench or check | CPU-minutes |"
+                puts "|---|---|---|"
+                foreach row $rows {
+                    lassign $row config bench minutes
+                    puts [format "| %s | %s | %.1f |" $config $bench $minutes]
+                    set sum [expr {$sum + $minutes}]
+                }
+                puts [format "| all | sampled | %.1f |" $sum]
+            }
+            default {
+                error "cpu_usage: mode '$mode' is not sample or table"
+            }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,23 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts cpu_usage.tcl]
+
+test cpu_usage-1 {a bench run, a check and the tool itself} -body {
+    list [cpu_usage::owner /c/build/signoff/hulver/spec/lock/tt/loop] \
+        [cpu_usage::owner /c/build/signoff/vco_core/drc] \
+        [cpu_usage::owner /c/build/signoff/hulver] [cpu_usage::owner /c/build/netlist]
+} -result {{hulver lock} {vco_core drc} {hulver signoff} {}}
+
+test cpu_usage-2 {minutes summed by bench, the largest first} -body {
+    cpu_usage::table {{101 5 60 hulver cp} {102 7 600 hulver lock} {103 9 30 hulver cp} {} {104 2 6 vco_core drc}}
+} -result {{hulver lock 10.0} {hulver cp 1.5} {vco_core drc 0.1}}
+
+test cpu_usage-3 {a garbled line fails} -body {
+    cpu_usage::table {{101 5 sixty hulver cp}}
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test cpu_usage-4 {nothing sampled fails} -body {
+    cpu_usage::table {{}}
+} -returnCodes error -match glob -result {*no process was sampled*}
+
+cleanupTests
