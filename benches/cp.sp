@@ -1,6 +1,10 @@
 charge pump up and down currents over the output range
 
-vdd vdd 0 {vdd}
+* the bench powers up: every node starts at 0 V with the supply (uic), the
+* supply ramps in 5 ns and en rises at 10 ns, so the latches and the bias's
+* zero-current state have a defined start and no operating point is solved;
+* the table starts at 100 ns, after the power-up's glitches on up and dn
+vdd vdd 0 pwl(0 0 5n {vdd})
 
 * enable, start and the pfd clocks, from 50 ohm with 200 ps edges
 ven en_drive 0 pwl(0 0 10n 0 10.2n {vdd})
@@ -29,14 +33,9 @@ vsense pump vcp 0
 vforce force 0 pwl(0 {vdd-0.6} 400n {vdd-0.6} 600n 0.25 800n 0.25 2.8u 0.9 3.1u 0.9 3.3u 0.25 3.6u 0.25 5.6u 0.9)
 rforce force vcp 10
 
-* at ss and -20 C the bandgap's pnp at zero current stops the en-low operating
-* point; gmin stepping from the start, with both branches set near their
-* unpowered level, finds it at every corner
-.nodeset v(xbias.branch_a)=0 v(xbias.branch_b)=0
-.options noopiter
 .control
 save v(vcp) i(vsense) v(up) v(dn)
-tran 1n 5.7u 0 5n
+tran 1n 5.7u 100n 5n uic
 linearize v(vcp) i(vsense) v(up) v(dn)
 wrdata cp_sweep.txt v(vcp) i(vsense) v(up) v(dn)
 .endc

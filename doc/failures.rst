@@ -225,8 +225,14 @@ Standby current with a resting reference
 Operating points through ngspice's fallback
    At ss and -20 C the en-low operating points of the ``cp`` and ``precharge`` benches failed in
    gmin and source stepping and ended in ngspice's transient fallback, which can leave a node
-   floating. The cp bench now sets the bandgap's branches near their unpowered level and goes
-   to gmin stepping at once, as the lock bench does. In the precharge bench the held filter
+   floating. Setting the cp bench's bandgap branches near their unpowered level and going to
+   gmin stepping at once, as the lock bench does, mended the nominal runs, but three of the 100
+   mismatch samples of a later CI run (slow sample 20, slow_mos_fast_rc samples 16 and 20) still
+   fell back. The cp bench now powers up instead: every node starts at 0 V with the supply
+   (uic), the supply ramps in 5 ns, en rises at 10 ns, and the table starts at 100 ns, after
+   the power-up's glitches on up and dn. Every figure of its mismatch run at the five corners
+   is unchanged at the printed precision (worst 3.171 % at slow_mos_fast_rc sample 5, run
+   build/me/cp_uic). In the precharge bench the held filter
    level fought the closed precharge switches. Nodesets on the pump's floating nodes moved the
    failure from one corner to another, so that bench now starts from a defined state (uic):
    every node at 0 V but the filter and vpre at 0.1 V, with en rising 10 ns later. Its figures
@@ -245,9 +251,12 @@ Lock run time and the integration method
    Gear shifted the VCO's simulated frequency: at 25 ps the lock point moved 31 mV up in vtune
    and the lock time rose 18%, at 35 ps 78 mV and 39%. The trapezoidal rule keeps an
    oscillator's frequency much closer at the same step. The lock run now uses it with a 35 ps
-   step, reltol 1e-3 and KLU: 65,826 time points and about 12 CPU-minutes, with the mean error,
-   supply current and spur within 6 ppm, 0.02% and 0.8 dB of the reference settings and the
-   lock time within 3.5%. A 45 ps step moved the lock time by 14% and was not taken.
+   step, reltol 1e-3 and KLU. On the schematic core that took 65,826 time points and 12.9
+   CPU-minutes beside other runs, with the mean error, supply current and spur within 6 ppm,
+   0.02% and 0.8 dB of the reference settings and the lock time within 3.5%. A 45 ps step moved
+   the lock time by 14% and was not taken. The start-up noise source now stops at 150 ns instead
+   of 250 ns, which removes 1,000 breakpoints and left every figure the same, and the whole bench
+   takes 14.0 CPU-minutes alone at tt on the extracted core.
 
 No operating point at the cold corners
    The lock bench stopped at slow and slow_mos_fast_rc (ss, 1.08 V, -20 C) before its first time

@@ -7,15 +7,22 @@ namespace eval cpu_usage {
     variable tick 100.0
 }
 
-# configuration and bench (or check) that a path of a run belongs to
-proc cpu_usage::owner {path} {
-    if {[regexp {/build/signoff/([^/]+)/spec/([^/]+)} $path -> config bench]} {
+# configuration and bench (or check) that a path of a run under root belongs
+# to; runs of other trees on the same machine are left out
+proc cpu_usage::owner {path root} {
+    set prefix [string trimright $root /]/build/signoff/
+    if {[string first $prefix $path] != 0} {
+        return {}
+    }
+    set parts [file split [string range $path [string length $prefix] end]]
+    lassign $parts config kind bench
+    if {$kind eq "spec" && $bench ne ""} {
         return [list $config $bench]
     }
-    if {[regexp {/build/signoff/([^/]+)/([^/]+)} $path -> config check]} {
-        return [list $config $check]
+    if {$kind ne ""} {
+        return [list $config $kind]
     }
-    if {[regexp {/build/signoff/([^/]+)$} $path -> config]} {
+    if {$config ne ""} {
         return [list $config signoff]
     }
     return {}
@@ -24,9 +31,12 @@ proc cpu_usage::owner {path} {
 # one line a process: pid, start, seconds of cpu, configuration, bench
 proc cpu_usage::sample {output stop} {
     variable tick
+    set root [pwd]
     set seen [dict create]
     while {![file exists $stop]} {
         foreach folder [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+            # a process may end between any two of these reads, and then
+            # its files read empty or fail: it is left for the next round
             if {[catch {
                 set handle [open [file join $folder stat] r]
                 set stat [read $handle]
@@ -37,10 +47,13 @@ proc cpu_usage::sample {output stop} {
                 close $handle
             }]} continue
             set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ) $stat] + 2}] end]]
+            if {[llength $fields] < 20
+                || ![string is wideinteger -strict [lindex $fields 11]]
+                || ![string is wideinteger -strict [lindex $fields 12]]} continue
             set seconds [expr {([lindex $fields 11] + [lindex $fields 12]) / $tick}]
             set where {}
             foreach path [concat [list $cwd] $command] {
-                if {[llength [set where [owner $path]]]} break
+                if {[llength [set where [owner $path $root]]]} break
             }
             if {![llength $where]} continue
             dict set seen "[file tail $folder] [lindex $fields 19]" [list $seconds {*}$where]

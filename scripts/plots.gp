@@ -3,7 +3,7 @@ set terminal pngcairo size 720,440 font ",10"
 set grid
 
 set output 'doc/lock_tt.png'
-set multiplot layout 2,1 title "Lock from enable at tt (schematic, lock bench)"
+set multiplot layout 2,1 title "Lock from enable at tt (extracted core, lock bench)"
 set ylabel "frequency (MHz)"
 set yrange [900:932]
 set format x ""
@@ -18,7 +18,7 @@ plot data.'/lock_tt_vtune.dat' using 1:2 with lines title "vcp", \
 unset multiplot
 
 set output 'doc/tune_tt.png'
-set title "VCO core tuning at tt, loaded by the prescaler (schematic, tune bench)"
+set title "VCO core tuning at tt, loaded by the prescaler (extracted core, tune bench)"
 set xlabel "vtune (V)"
 set ylabel "frequency (MHz)"
 set key left top

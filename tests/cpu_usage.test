@@ -3,10 +3,15 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts cpu_usage.tcl]
 
 test cpu_usage-1 {a bench run, a check and the tool itself} -body {
-    list [cpu_usage::owner /c/build/signoff/hulver/spec/lock/tt/loop] \
-        [cpu_usage::owner /c/build/signoff/vco_core/drc] \
-        [cpu_usage::owner /c/build/signoff/hulver] [cpu_usage::owner /c/build/netlist]
+    list [cpu_usage::owner /c/build/signoff/hulver/spec/lock/tt/loop /c] \
+        [cpu_usage::owner /c/build/signoff/vco_core/drc /c/] \
+        [cpu_usage::owner /c/build/signoff/hulver /c] [cpu_usage::owner /c/build/netlist /c]
 } -result {{hulver lock} {vco_core drc} {hulver signoff} {}}
+
+test cpu_usage-5 {a run of another tree is left out} -body {
+    list [cpu_usage::owner /work/main/build/signoff/lock_reference/spec/lock_reference/tt /tmp/c] \
+        [cpu_usage::owner /tmp/c/build/signoff/hulver/spec/cp/tt_sample_1 /tmp/c]
+} -result {{} {hulver cp}}
 
 test cpu_usage-2 {minutes summed by bench, the largest first} -body {
     cpu_usage::table {{101 5 60 hulver cp} {102 7 600 hulver lock} {103 9 30 hulver cp} {} {104 2 6 vco_core drc}}
