@@ -61,11 +61,11 @@ C {lab_pin.sym} 1700 370 0 1 {name=l29 lab=g1n}
 C {lab_pin.sym} 1700 430 0 1 {name=l30 lab=vss}
 T {clock wiring} 1740 438 0 0 0.2 0.2 {}
 T {stage 1 master latch} -40 505 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rl1a_p w=2e-6 l=7.6e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rl1a_p w=2e-6 l=9.5e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 0 570 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 0 630 0 1 {name=l32 lab=a1p}
-T {1 kohm, 0.4 V swing at 0.4 mA} 40 638 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=Rl1a_n w=2e-6 l=7.6e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
+T {1.25 kohm, 0.5 V swing at 0.4 mA: the swing that clocks stage 2 at ss, 1.08 V, 85 C} 40 638 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=Rl1a_n w=2e-6 l=9.5e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 340 570 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 340 630 0 1 {name=l34 lab=a1n}
 T {as Rl1a_p} 380 638 0 0 0.2 0.2 {}
@@ -126,11 +126,11 @@ C {lab_pin.sym} 1700 770 0 1 {name=l69 lab=a1n}
 C {lab_pin.sym} 1700 830 0 1 {name=l70 lab=vss}
 T {latch wiring} 1740 838 0 0 0.2 0.2 {}
 T {stage 1 slave latch} -40 905 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rl1b_p w=2e-6 l=7.6e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rl1b_p w=2e-6 l=9.5e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 0 970 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 0 1030 0 1 {name=l72 lab=b1p}
 T {as Rl1a_p} 40 1038 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 1000 0 0 {name=Rl1b_n w=2e-6 l=7.6e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 340 1000 0 0 {name=Rl1b_n w=2e-6 l=9.5e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 340 970 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 340 1030 0 1 {name=l74 lab=b1n}
 T {as Rl1a_p} 380 1038 0 0 0.2 0.2 {}
@@ -309,13 +309,13 @@ C {lab_pin.sym} 1680 2000 0 0 {name=l180 lab=a2n}
 C {lab_pin.sym} 1720 2030 0 1 {name=l181 lab=h2a}
 C {lab_pin.sym} 1720 2000 0 1 {name=l182 lab=vss}
 T {holding pair} 1740 2038 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=Mc2a_1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=Mc2a_1 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l183 lab=t2a}
 C {lab_pin.sym} -20 2200 0 0 {name=l184 lab=g2p}
 C {lab_pin.sym} 20 2230 0 1 {name=l185 lab=s2a}
 C {lab_pin.sym} 20 2200 0 1 {name=l186 lab=vss}
-T {clock pair} 40 2238 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=Mc2a_2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 20u: the coupled clock of 0.2 V a side steers the whole tail at 85 C and 1.08 V} 40 2238 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=Mc2a_2 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 2170 0 1 {name=l187 lab=h2a}
 C {lab_pin.sym} 320 2200 0 0 {name=l188 lab=g2n}
 C {lab_pin.sym} 360 2230 0 1 {name=l189 lab=s2a}
@@ -374,13 +374,13 @@ C {lab_pin.sym} 1680 2400 0 0 {name=l220 lab=outn}
 C {lab_pin.sym} 1720 2430 0 1 {name=l221 lab=h2b}
 C {lab_pin.sym} 1720 2400 0 1 {name=l222 lab=vss}
 T {holding pair} 1740 2438 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=Mc2b_1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=Mc2b_1 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l223 lab=t2b}
 C {lab_pin.sym} -20 2600 0 0 {name=l224 lab=g2n}
 C {lab_pin.sym} 20 2630 0 1 {name=l225 lab=s2b}
 C {lab_pin.sym} 20 2600 0 1 {name=l226 lab=vss}
-T {clock pair, opposite phase} 40 2638 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 2600 0 0 {name=Mc2b_2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, opposite phase, 20u as above} 40 2638 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2600 0 0 {name=Mc2b_2 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 2570 0 1 {name=l227 lab=h2b}
 C {lab_pin.sym} 320 2600 0 0 {name=l228 lab=g2p}
 C {lab_pin.sym} 360 2630 0 1 {name=l229 lab=s2b}

@@ -80,9 +80,25 @@ Prescaler release with mismatch
    Third attempt: the second stage's clock offsets 1.5 times stronger cleared every mismatch
    sample at tt and slow_mos_fast_rc, but at fast the prescaler then lost a toggle at release
    (prescaler_release 1562 ps). At 1.25 times, 4 of 25 mismatch samples failed at fast. The offsets
-   are back at their first size, and the row stays listed in signoff/pending. A release retimed
-   to the tank, so that the first stage always starts at the same clock phase, is the fix left to
-   try.
+   are back at their first size. The row was listed in signoff/pending after this attempt, with
+   a release retimed to the tank as the fix left to try. The crossings then showed the cause, in
+   the next entry, and its fix divides correctly in all 25 samples.
+
+Prescaler second stage at the hot crossings
+   ``make crossings`` gave wrong half periods without mismatch in the ``vco_mismatch`` bench at
+   tt, 1.08 V, 85 C (3) and ss, 1.32 V, 85 C (2), and a scratch run at ss, 1.08 V, 85 C gave 2.
+   Probed at tt, 1.08 V, 85 C, the first stage divided with about 0.28 V of differential swing,
+   and the second stage's coupled clock reached only 0.2 V either way. Its 10 um clock pairs,
+   with the larger overdrive of hot and slow devices, then split each latch's tail between track
+   and hold, and both of its outputs sagged to zero for several nanoseconds after release. Larger
+   coupling capacitors (13 to 18 um) changed nothing, as the clock was lost to the swing, not to
+   the divider. Clock pairs of 20 um cleared tt and ss at 1.32 V but not ss at 1.08 V. 40 um pairs
+   cleared every crossing, but lost a half period in one mismatch sample at slow and raised
+   prescaler_release to 92 ps. Kept: 20 um clock pairs with the first stage's loads lengthened
+   from 7.6 to 9.5 um (1.25 kohm, 0.5 V swing at 0.4 mA). In scratch runs of the same decks this
+   cleared the four hot crossing points and all 25 mismatch samples at the five corners, and gave
+   prescaler_release 4.8 to 13.8 ps. The two failing crossings are now the rows
+   prescaler_hot_low_supply and prescaler_slow_hot, the latter at both ends of the supply.
 
 Tails dropped out at release
    With the tails gated at their gates, the tail line took about 2 ns to recharge from the 50 uA

@@ -578,8 +578,9 @@ proc crossings::write_table {config folder crossings output made} {
     lappend text [wrap "Before the corners count as closed, every bench whose rows are judged\
         at the locked corners runs once more at the crossings below, which move a locked\
         corner's supply or temperature to the other end of the specification's range\
-        (1.08 to 1.32 V, -20 to 85 C). The runs are made outside CI on the schematic netlists,\
-        without mismatch samples, and are not part of the sign-off."] ""
+        (1.08 to 1.32 V, -20 to 85 C). The runs are made outside CI on the netlists that the\
+        configuration names, as CI's are (an extracted layout where it gives one, schematics\
+        elsewhere), without mismatch samples, and are not part of the sign-off."] ""
     lappend text [rst_table Crossings "14 8 8 10 12 30" $crossing_rows] ""
     lappend text "Results" [string repeat - 7] ""
     lappend text [wrap "Each cell holds the figure that signoff sim printed for the row at that\
