@@ -1,0 +1,332 @@
+Supply and temperature crossings
+================================
+
+Before the corners count as closed, every bench whose rows are judged at the locked corners runs
+once more at the crossings below, which move a locked corner's supply or temperature to the other
+end of the specification's range (1.08 to 1.32 V, -20 to 85 C). The runs are made outside CI on the
+netlists that the configuration names, as CI's are (an extracted layout where it gives one,
+schematics elsewhere), without mismatch samples, and are not part of the sign-off.
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 14 8 8 10 12 30
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+     - Options
+   * - fast_1v08_85c
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs, bcs
+     - ``--corner fast --at vdd=1.08``
+   * - slow_1v32_85c
+     - ss
+     - 1.32 V
+     - 85 C
+     - wcs, wcs
+     - ``--corner slow --at vdd=1.32 --at temp=85``
+   * - fast_1v32_m20c
+     - ff
+     - 1.32 V
+     - -20 C
+     - bcs, bcs
+     - ``--corner fast --at temp=-20``
+   * - tt_1v08_m20c
+     - tt
+     - 1.08 V
+     - -20 C
+     - typical, typical
+     - ``--corner tt --at vdd=1.08 --at temp=-20``
+   * - tt_1v08_85c
+     - tt
+     - 1.08 V
+     - 85 C
+     - typical, typical
+     - ``--corner tt --at vdd=1.08 --at temp=85``
+   * - tt_1v32_m20c
+     - tt
+     - 1.32 V
+     - -20 C
+     - typical, typical
+     - ``--corner tt --at vdd=1.32 --at temp=-20``
+   * - tt_1v32_85c
+     - tt
+     - 1.32 V
+     - 85 C
+     - typical, typical
+     - ``--corner tt --at vdd=1.32 --at temp=85``
+
+Results
+-------
+
+Each cell holds the figure that signoff sim printed for the row at that crossing. A figure outside
+its limit is marked missed in bold, and a run that gave no figure is marked failed, with its cause
+listed below the table.
+
+.. list-table:: Rows at the crossings
+   :header-rows: 1
+   :widths: 18 14 9 9 9 9 9 9 9
+
+   * - Row
+     - Limit
+     - ff, 1.08 V, 85 C
+     - ss, 1.32 V, 85 C
+     - ff, 1.32 V, -20 C
+     - tt, 1.08 V, -20 C
+     - tt, 1.08 V, 85 C
+     - tt, 1.32 V, -20 C
+     - tt, 1.32 V, 85 C
+   * - ``tuning_range`` (``tune.cover_margin_mhz``)
+     - at least 0 MHz
+     - 22.833
+     - 24.43
+     - 43.931
+     - 14.067
+     - 20.721
+     - 43.325
+     - 43.382
+   * - ``tuning_monotonic`` (``tune.slope_min_mhz_per_v``)
+     - at least 0 MHz/V
+     - 65.241
+     - 101.65
+     - 108.18
+     - 40.689
+     - 55.839
+     - 88.878
+     - 116.79
+   * - ``phase_noise`` (``phase_noise.pn_1mhz_dbc``)
+     - at most -118 dBc/Hz
+     - -127.82
+     - -126.55
+     - -129.86
+     - -128.45
+     - -126.67
+     - -128.88
+     - -127.6
+   * - ``phase_noise_stretch`` (``phase_noise.pn_1mhz_dbc``)
+     - at most -124 dBc/Hz (stretch)
+     - -127.82
+     - -126.55
+     - -129.86
+     - -128.45
+     - -126.67
+     - -128.88
+     - -127.6
+   * - ``vco_startup`` (``vco_startup.startup_ns``)
+     - at most 140 ns
+     - 46.293
+     - 70.855
+     - 32.708
+     - 46.415
+     - 66.321
+     - 38.27
+     - 55.529
+   * - ``buffer_stability`` (``buffer.phase_margin_deg``)
+     - at least 60 deg
+     - 63.63
+     - 70.65
+     - 62.87
+     - 69.72
+     - 64.47
+     - 67.14
+     - 67.07
+   * - ``bias_startup`` (``bias_startup.startup_ns``)
+     - at most 100 ns
+     - 26.197
+     - 36.191
+     - 19.277
+     - 31.133
+     - 33.116
+     - 25.13
+     - 27.953
+   * - ``phase_margin`` (``loop.phase_margin_deg``)
+     - at least 45 deg
+     - 53.85
+     - 54.95
+     - 55.37
+     - 57.04
+     - 54.37
+     - 56.73
+     - 53.87
+   * - ``bias_stability`` (``bias_loop.phase_margin_deg``)
+     - at least 60 deg
+     - 90.92
+     - 88.75
+     - 89.01
+     - 88.93
+     - 89.9
+     - 88.62
+     - 89.47
+   * - ``prescaler_release`` (``prescaler_start.half_period_error_ps``)
+     - at most 200 ps
+     - 10.25
+     - 22.27
+     - 5.25
+     - 8.72
+     - 22.25
+     - 8.2
+     - 7.52
+   * - ``precharge_start`` (``precharge.start_error_mv``)
+     - at most 50 mV
+     - 12.508
+     - 8.7757
+     - 10.717
+     - 13.89
+     - 11.003
+     - 12.527
+     - 4.0386
+   * - ``pfd_reset_min`` (``pfd.reset_ps``)
+     - at least 120 ps
+     - 264.49
+     - 266.92
+     - 176.03
+     - 313.09
+     - 322.4
+     - 208.62
+     - 226.53
+   * - ``pfd_reset_max`` (``pfd.reset_ps``)
+     - at most 600 ps
+     - 264.49
+     - 266.92
+     - 176.03
+     - 313.09
+     - 322.4
+     - 208.62
+     - 226.53
+   * - ``start_timer`` (``counter_check.start_delay_ns``)
+     - at most 175 ns
+     - 159.98
+     - 160.01
+     - 159.88
+     - 160.06
+     - 160.06
+     - 159.94
+     - 159.95
+   * - ``standby_reference`` (``standby.ref_standby_ua``)
+     - at most 1 uA
+     - 0.002591
+     - 0.000279
+     - 0.000184
+     - 0.0001878
+     - 0.000682
+     - 0.0002162
+     - 0.000807
+   * - ``replica_stability`` (``buffer.replica_margin_deg``)
+     - at least 60 deg
+     - 76.08
+     - 102.67
+     - 112.97
+     - 107.13
+     - 82.78
+     - 115.16
+     - 94.71
+   * - ``vpre_stability`` (``vpre_loop.phase_margin_deg``)
+     - at least 60 deg
+     - 69.48
+     - 71.67
+     - 64.82
+     - 67.62
+     - 71.17
+     - 66.29
+     - 70.24
+   * - ``prescaler_hot_low_supply`` (``vco_mismatch.wrong_half_periods``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``prescaler_slow_hot`` (``vco_mismatch.wrong_half_periods``)
+     - at most 0
+     - 0
+     - 0
+     - 0 to 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The rows below are judged over mismatch samples, which were left out (--samples 0). Their benches
+ran once without mismatch, so no row judges these figures. A figure outside the limit that every
+sample must hold is marked outside in bold, and a statistic's limit is shown for reference only.
+
+.. list-table:: Sampled rows, figures without mismatch
+   :header-rows: 1
+   :widths: 18 14 9 9 9 9 9 9 9
+
+   * - Row
+     - Limit
+     - ff, 1.08 V, 85 C
+     - ss, 1.32 V, 85 C
+     - ff, 1.32 V, -20 C
+     - tt, 1.08 V, -20 C
+     - tt, 1.08 V, 85 C
+     - tt, 1.32 V, -20 C
+     - tt, 1.32 V, 85 C
+   * - ``cp_mismatch`` (``cp.mismatch_pct``)
+     - at most 5 %
+     - 1.576
+     - 0.549
+     - 0.815
+     - 1.624
+     - 0.999
+     - 0.516
+     - 0.87
+   * - ``vpre_offset`` (``bias_mismatch.vpre_offset_mv``)
+     - at most 50 mV
+     - 12.475
+     - 1.5804
+     - 10.628
+     - 10.994
+     - 14.417
+     - 11.128
+     - 4.7436
+   * - ``icp_r2_spread`` (``bias_mismatch.icp_r2_v``)
+     - sigma/mean at most 0.033
+     - 2.3133
+     - 2.3082
+     - 2.4257
+     - 2.3174
+     - 2.2647
+     - 2.3781
+     - 2.3485
+   * - ``prescaler_mismatch`` (``vco_mismatch.wrong_half_periods``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``vco_startup_mismatch`` (``vco_mismatch.startup_ns``)
+     - at most 140 ns
+     - 53.661
+     - 92.544
+     - 47.223
+     - 51.836
+     - 75.114
+     - 53.659
+     - 74.256
+
+Every run gave its figures.
+
+The benches whose names begin with lock are the whole loop and were not run at the crossings, so
+these rows are not in the table: lock_typical, lock, supply_current, reference_spur, vtune_lock.
+
+These rows have no bench in the configuration yet and are not in the table either: model_agreement,
+logic_bench, logic_reset, flow_routed, flow_setup, flow_hold.
+
+Run
+---
+
+The table was made by ``make crossings``, started on 2026-12-24 00:08 UTC. For every bench and
+crossing it ran ``signoff sim signoff/hulver.toml BENCH OPTIONS --samples 0 -j 1 --out
+build/crossings/CROSSING/BENCH``, with the options of the table of crossings, and then ``tclsh
+scripts/crossings.tcl table``.
