@@ -19,9 +19,13 @@ xdut vdd 0 en ref band1 band0 lo_p lo_n hulver_pll
 xload_p lo_p 0 cap_cmim w=5.8u l=5.8u
 xload_n lo_n 0 cap_cmim w=5.8u l=5.8u
 
-* the en-low operating point needs gmin stepping from the start, as in the lock bench
+* the en-low operating point needs gmin stepping from the start, KLU and
+* reltol 1e-3, as in the lock bench: with reltol 1e-4, gmin stepping failed at
+* slow_mos_fast_rc once the prescaler's loads changed, and with KLU alone at
+* slow. reltol 1e-3 of the 0.45 to 10.7 uA drawn is below 11 nA, against the
+* row's 1 uA
 .nodeset v(xdut.xbias.branch_a)=0 v(xdut.xbias.branch_b)=0
-.options noopiter
+.options noopiter reltol=1e-3 klu
 
 .control
 save i(vsupply) v(ref)

@@ -242,17 +242,24 @@ Operating points through ngspice's fallback
    At ss and -20 C the en-low operating points of the ``cp`` and ``precharge`` benches failed in
    gmin and source stepping and ended in ngspice's transient fallback, which can leave a node
    floating. Setting the cp bench's bandgap branches near their unpowered level and going to
-   gmin stepping at once, as the lock bench does, mended the nominal runs, but three of the 100
-   mismatch samples of a later CI run (slow sample 20, slow_mos_fast_rc samples 16 and 20) still
-   fell back. The cp bench now powers up instead: every node starts at 0 V with the supply
-   (uic), the supply ramps in 5 ns, en rises at 10 ns, and the table starts at 100 ns, after
-   the power-up's glitches on up and dn. Every figure of its mismatch run at the five corners
-   is unchanged at the printed precision (worst 3.171 % at slow_mos_fast_rc sample 5, run
-   build/me/cp_uic). In the precharge bench the held filter
+   gmin stepping at once, as the lock bench does, mended the nominal runs, but the CI run of
+   commit 0f5bfb5 still noted a fallback in the cp bench, and ``signoff sim signoff/hulver.toml
+   cp`` at the five corners found it in three of the 100 mismatch samples (slow sample 20,
+   slow_mos_fast_rc samples 16 and 20). The cp bench now powers up instead: every node starts at
+   0 V with the supply (uic), the supply ramps in 5 ns, en rises at 10 ns, and the table starts
+   at 100 ns, after the power-up's glitches on up and dn. The same command on the new bench gave
+   every cp_mismatch figure as before at the printed precision (worst 3.171 % at
+   slow_mos_fast_rc sample 5) and no fallback. In the precharge bench the held filter
    level fought the closed precharge switches. Nodesets on the pump's floating nodes moved the
    failure from one corner to another, so that bench now starts from a defined state (uic):
    every node at 0 V but the filter and vpre at 0.1 V, with en rising 10 ns later. Its figures
    moved by at most 0.5 mV.
+   The ``standby`` bench solves the same en-low operating point as the lock bench, and after the
+   prescaler's first-stage loads changed, its gmin stepping failed at slow_mos_fast_rc in a
+   clean-clone CI run of commit 91d608c, and the transient fallback failed too, so the row had
+   no value. KLU alone then failed at slow. The bench now uses the lock bench's own solver
+   settings (KLU, reltol 1e-3), and converges by gmin stepping at the five corners and the seven
+   crossings with the same figures to 0.1 nA (``signoff sim signoff/hulver.toml standby``).
 
 VCO benches' run time
    Every VCO bench integrated with Gear at a 10 ps step, and the tune bench alone took 7.2
