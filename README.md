@@ -48,76 +48,196 @@ temperature.
 
 | cell | function |
 |---|---|
-| bias | current-mode bandgap (pnpMPA, rppd) with start-up and power-down, five V/R output currents, vpre = vdd - 0.6 V and its standby source |
-| vco_core | NMOS cross-coupled pair with a 2 mA tail, sg13_lv PMOS varactors, a two-bit cap_cmim band bank |
+| bias | current-mode bandgap (pnpMPA, rppd) with start-up and power-down, five V/R output currents, vpre = vdd - 0.6 V with its driver, hold capacitor and standby source |
+| vco_core | NMOS cross-coupled pair with a 2 mA tail, sg13_lv PMOS varactors, a two-bit cap_cmim band bank; drawn in Magic (layout/vco_core.tcl) |
 | coil (models/coil.spice) | lumped 10 nH differential coil, Q 10 at 916 MHz, centre tap to vdd, outside the core |
 | prescaler | two static CML divide-by-2 stages with tails, AC-coupled clocks, held in reset until start |
 | cml2cmos | differential pair to a rail-to-rail clock for the counter |
+| ref_input | NAND with en and a driver: the reference reaches the counter and the pfd only while en is high |
 | counter | divide-by-8 and the start timer, rtl/counter.sv synthesised onto sg13g2_stdcell |
 | pfd | NAND tri-state phase-frequency detector with reset delay, held reset until start |
 | cp, cp_amp | current-steering pump whose idle node is held at vcp by a two-stage Miller buffer; precharge switches to vpre |
 | loop_filter | C1 0.7 pF, R2 4.5 kohm with C2 98 pF, R3 1.4 kohm into the varactors' input |
-| hulver_pll | the top level, blocks only (cells/hulver_pll.spice) |
+| hulver_pll | the top level (cells/hulver_pll.spice): the blocks, and 100 fF a tank side for the wiring outside the drawn core |
+
+## VCO core layout
+
+![VCO core layout](doc/vco_core_layout.png)
+
+The core is 163.4 by 78.0 um (12744 um2) and is mirrored about the tank's axis: the band capacitors
+and Cfix along the top under the TopMetal2 ports of the coil, a 68-finger varactor row on each side,
+the cross-coupled pair on the axis as one common-centroid row of 20 two-finger units with a dummy at
+each end, and the tail, its filter and mirror below it, inside a substrate tie ring. Cfix is two
+antiparallel halves, so that each tank side carries one bottom plate. `make layout` draws it with
+the kit's device generators, adds EXTBlock over the rppd, and extracts it in Magic with the settings
+of signoff's match. The fingers of each device are then merged into one instance with ng, as the
+kit's models expect (scripts/pex_merge.tcl), and every bench simulates that netlist. signoff's own
+configuration of the core, signoff/vco_core.toml, passes DRC and LVS on it and holds its row.
+
+The extracted core carries 210 fF of wiring on tank_p and 209 fF on tank_n, of which 131 fF
+couples to vtune over the varactor arrays and 22 fF to the other side, against the 250 fF a side
+that the schematic estimated for all tank wiring. The coil's leads and the feeds to the prescaler
+and the transmitter are not drawn and stay at the top level as an estimate of 100 fF a side. The
+band plan was re-centred on the extraction (doc/failures.rst): with that estimate at 0, 100 and
+200 fF the cover margin is 7.4, 13.5 and 15.3 MHz at slow_mos_fast_rc and 28.6, 18.8 and 9.4 MHz
+at fast_mos_slow_rc (`make tune-wiring`, run before the last change of the VCO benches' integration
+step).
+
+Only capacitance is extracted. The series resistance of the drawn tank wiring was estimated from
+the drawn widths and the kit's typical sheet and cut resistances: about 0.03 to 0.14 ohm from the
+coil port to the top plates of Cfix and the band capacitors, 0.28 ohm to Cfix's crossed bottom
+plate, 0.6 ohm to the varactor gates (0.3 ohm of it in the gate poly, contacted at both ends), and
+6.2 ohm to the pair's drains. Taken as parallel losses at 916 MHz these come to about 36 kohm
+across the tank against a loaded Rp of 517 to 545 ohm, which lowers Rp, and with it Q, by about
+1.4%. With the tail current fixed, that moves the Leeson estimate up by about 0.2 dB, which is not
+in the phase_noise figures below.
 
 ## Results
 
-All figures are on the schematic netlists (no layout is extracted yet), from one whole
-`signoff run signoff/hulver.toml` in a clean clone of main on 2026-12-23 (`.ci/run`, 36 minutes on
-8 cores with nothing else running, verdict SIGNOFF OPEN); a second clean run gave the same figures. Corners are those of the locked limits: tt is tt, 1.2 V, 27 C;
-slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C; the last two pair each MOS extreme with the
-opposite passive extreme. A row's limit holds at every corner unless the row names fewer.
+Every figure below comes from one `.ci/run` in a clean clone of main at commit eda775d on
+2026-12-24 (22 minutes on 8 cores, nothing else running), where `signoff run` ended SIGNOFF OPEN
+on signoff/hulver.toml, with every failing item listed in
+signoff/pending, and SIGNOFF PASS on signoff/vco_core.toml. The benches that hold the VCO core
+(lock, tune, phase_noise, vco_startup, vco_mismatch, loop, bias_startup, precharge and standby)
+simulate its extracted layout with every other block as its schematic; the others simulate
+schematics only. Corners are those of the locked limits: tt is tt, 1.2 V, 27 C; slow is ss,
+1.08 V, -20 C; fast is ff, 1.32 V, 85 C; the last two pair each MOS extreme with the opposite
+passive extreme. A row's limit holds at every corner unless the row names fewer, and a mismatch
+row gives its worst sample.
 
-| row | limit | tt | slow | fast | fast MOS, slow RC | slow MOS, fast RC |
-|---|---|---|---|---|---|---|
-| lock_typical, lock: mean error over 1.5 to 2.0 us (ppm) | at most 200 | 32.5 | 82.6 | 14.4 | 47.7 | 12.2 |
-| lock time to 200 ppm, each reference period (us) | no row | 0.99 | 0.39 | 0.85 | 1.41 | 0.36 |
-| band picked at vpre | no row | 2 | 1 | 2 | 1 | 3 |
-| supply_current, locked (mA) | at most 6, tt | 5.09 | 4.39 | 5.90 | 4.86 | 5.33 |
-| standby current, en low (uA) | no row | 0.96 | 0.45 | 10.7 | 10.5 | 0.75 |
-| reference_spur (dBc), stretch | at most -50 | -58.4 | -64.9 | -62.9 | -51.6 | -77.9 |
-| tuning_range: cover margin (MHz) | at least 0 | 35.5 | 14.5 | 50.3 | 12.4 | 6.7 |
-| tuning_monotonic: least slope (MHz/V) | at least 0 | 80.5 | 37.2 | 144.4 | 114.6 | 52.0 |
-| phase_noise at 1 MHz, Leeson estimate (dBc/Hz) | at most -118 (stretch -124) | -128.0 | -127.9 | -128.4 | -127.0 | -129.1 |
-| vco_startup (ns) | at most 140 | 46.9 | 58.2 | 40.4 | 63.7 | 39.7 |
-| cp_mismatch, worst of 20 samples (%) | at most 5 | 1.14 | 2.92 | 1.95 | 1.36 | 3.17 |
-| buffer_stability (deg) | at least 60 | 68.3 | 74.4 | 63.2 | 68.7 | 68.6 |
-| replica_stability (deg) | at least 60 | 98.1 | 110.3 | 83.9 | 97.5 | 107.0 |
-| bias_startup (ns) | at most 100 | 28.3 | 38.1 | 21.6 | 29.4 | 30.0 |
-| bias_stability (deg) | at least 60 | 88.6 | 86.9 | 89.9 | 89.3 | 87.5 |
-| phase_margin, loop equations with T/2 delay (deg) | at least 45 | 55.1 | 56.5 | 52.1 | 53.9 | 54.0 |
-| precharge_start from a cold filter (mV) | at most 50 | 1.8 | 25.4 | 6.1 | 9.8 | 22.2 |
-| prescaler_release (ps) | at most 200 | 8.2 | 7.1 | 15.3 | 7.2 | 13.6 |
-| pfd_reset_min, pfd_reset_max (ps) | 120 to 600 | 254.6 | 382.0 | 192.0 | 191.5 | 384.5 |
-| start_timer, en to start (ns) | at most 175 | 160.0 | 160.2 | 159.9 | 159.9 | 160.1 |
+| row | limit | netlist | tt | slow | fast | fast MOS, slow RC | slow MOS, fast RC |
+|---|---|---|---|---|---|---|---|
+| lock_typical, lock: mean error over 1.5 to 2.0 us (ppm) | at most 200 | extracted core | 25.7 | 74.0 | 1.8 | 40.5 | 20.9 |
+| lock time to 200 ppm, each reference period (us) | no row | extracted core | 1.23 | 0.64 | 0.46 | 1.44 | 0.88 |
+| band picked at the bias's vpre | no row | extracted core | 2 | 1 | 2 | 1 | 3 |
+| vtune_lock: mean vtune over 1.5 to 2.0 us (V) | 0.3 to 0.85 | extracted core | 0.718 | 0.466 | 0.697 | 0.833 | 0.548 |
+| first fb edge after its ref edge (ns) | no row | extracted core | 0.19 | 0.96 | -1.16 | -0.08 | 0.88 |
+| supply_current, locked (mA) | at most 6, tt | extracted core | 5.11 | 4.40 | 5.92 | 4.87 | 5.35 |
+| standby current, en low (uA) | no row | extracted core | 0.96 | 0.45 | 10.75 | 10.54 | 0.75 |
+| standby_reference: rise with ref resting anywhere (nA) | at most 1000 | extracted core | 0.2 | 0.2 | 3.1 | 3.1 | 0.2 |
+| reference_spur (dBc), stretch | at most -50 | extracted core | -66.4 | -60.1 | -70.6 | -52.1 | -72.9 |
+| tuning_range: cover margin (MHz) | at least 0 | extracted core | 29.9 | 9.9 | 44.4 | 18.9 | 13.5 |
+| tuning_monotonic: least slope (MHz/V) | at least 0 | extracted core | 73.6 | 34.9 | 133.6 | 104.8 | 48.2 |
+| phase_noise at 1 MHz, Leeson estimate (dBc/Hz) | at most -118 (stretch -124) | extracted core | -127.8 | -127.8 | -128.2 | -127.0 | -128.9 |
+| loaded Q and Rp of the tank (ohm) | no row | extracted core | 8.83, 516 | 9.14, 542 | 9.11, 546 | 9.08, 530 | 8.81, 517 |
+| vco_startup (ns), both configurations | at most 140 | extracted core | 48.7 | 60.5 | 41.3 | 67.2 | 41.0 |
+| vco_startup_mismatch, 5 samples (ns) | at most 140 | extracted core | 63.6 | 65.2 | 59.6 | 104.7 | 44.9 |
+| prescaler_mismatch, 5 samples (wrong half periods) | 0 | extracted core | 0 | 0 | 0 | 0 | 0 |
+| prescaler_hot_low_supply: tt at 1.08 V, 85 C (wrong half periods) | 0 | extracted core | 0 | - | - | - | - |
+| prescaler_slow_hot: ss at 85 C, 1.08 V and 1.32 V (wrong half periods) | 0 | extracted core | - | 0, 0 | - | - | - |
+| phase_margin, loop equations with T/2 delay (deg) | at least 45 | extracted core | 56.2 | 57.5 | 53.5 | 55.5 | 54.8 |
+| Kvco at vpre (MHz/V) and fc (MHz) | no row | extracted core | 155, 1.73 | 141, 1.57 | 183, 2.12 | 175, 1.99 | 141, 1.59 |
+| precharge_start from a cold filter (mV) | at most 50 | extracted core | 2.5 | 26.3 | 4.3 | 8.9 | 22.8 |
+| bias_startup (ns) | at most 100 | extracted core | 28.4 | 38.3 | 21.7 | 29.5 | 30.2 |
+| cp_mismatch, 20 samples (%) | at most 5 | schematic | 1.14 | 2.92 | 1.95 | 1.37 | 3.17 |
+| buffer_stability (deg) | at least 60 | schematic | 68.3 | 74.4 | 63.1 | 68.7 | 68.6 |
+| replica_stability (deg) | at least 60 | schematic | 98.1 | 110.3 | 83.9 | 97.5 | 107.0 |
+| bias_stability (deg) | at least 60 | schematic | 89.3 | 87.8 | 90.3 | 89.8 | 88.5 |
+| vpre_stability, worse of its two loads (deg) | at least 60 | schematic | 68.6 | 68.7 | 68.5 | 71.0 | 66.5 |
+| vpre_offset from vdd - 0.6 V, 10 samples (mV) | at most 50 | schematic | 21.3 | 33.0 | 23.4 | 31.4 | 36.6 |
+| icp_r2_spread, sigma/mean of 10 samples | at most 0.033 | schematic | 0.017 | 0.020 | 0.016 | 0.016 | 0.018 |
+| prescaler_release (ps) | at most 200 | schematic | 9.9 | 13.8 | 4.8 | 6.4 | 10.8 |
+| pfd_reset_min, pfd_reset_max (ps) | 120 to 600 | schematic | 254.6 | 382.0 | 192.0 | 191.5 | 384.5 |
+| start_timer, en to start (ns) | at most 175 | schematic | 160.0 | 160.2 | 159.9 | 159.9 | 160.1 |
 
-Rows without a figure are listed in signoff/pending: the loop model and its agreement with the
-transistors, the counter's logic bench, reset test and flow, and the drawn VCO core. The standby
-current at the fast corners is leakage of the whole IP at ff and 85 C; the plan's 2 uA budget
-holds for the standby source itself and at the other corners. The phase noise is an estimate
-from .noise and the transient, since ngspice has no periodic noise analysis.
-
-The whole loop started from a filter left at 0.1 V by a cold supply (`make lock-cold`, at tt,
-2026-12-23) locks too, with a mean error of 33.8 ppm over 1.5 to 2.0 us and a lock time of
-1.06 us.
-
-The lock bench is the longest run: 27 minutes of CPU on one thread at tt when it runs alone
-(`signoff sim signoff/hulver.toml lock --corner tt`), and 30 to 40 minutes at each corner when
-signoff runs every bench side by side. Its limit is 60 minutes.
+The specification's rows that are not in the table are listed in signoff/pending as not built yet: the loop model and its
+agreement with the transistors, the counter's logic bench, reset test and flow, and the lock at the
+model's worst start phase. The standby current at the fast corners is leakage of the whole
+IP at ff and 85 C; the 2 uA budget holds for the standby source itself and at the other corners.
+The phase noise is an estimate from .noise and the transient, since ngspice has no periodic noise
+analysis.
 
 ![Lock from enable at tt](doc/lock_tt.png)
 
 ![Tuning curves at tt](doc/tune_tt.png)
 
-Both plots come from the tt runs of the whole signoff run above. `make plots` draws them again
-from a new tune run and the lock run that `make lock` leaves.
+Both plots come from the tt runs of the CI run above (`make plots` draws them again from a new
+tune run and the lock run that `make lock` leaves).
+
+The supply and temperature crossings of the locked corners (ff at 1.08 V and 85 C, ss at 1.32 V
+and 85 C, ff at -20 C, and tt at both supply ends and both temperature ends) are in
+doc/crossings.rst, from `make crossings`, which runs every bench but the whole-loop lock once at
+each crossing, outside CI. Its run, started on 2026-12-24 00:08 UTC on the netlists of commit
+80f0910, met every row at every crossing. An earlier run had found the prescaler's second stage
+losing half periods at tt, 1.08 V, 85 C and ss, 1.32 V, 85 C; the fix is in doc/failures.rst
+(prescaler second stage at the hot crossings), and those crossings, with ss at 1.08 V and 85 C,
+are now rows of the configuration (prescaler_hot_low_supply, prescaler_slow_hot). The standby
+bench's solver settings changed after that run (commit eda775d); `signoff sim` of that bench at
+the seven crossings with the new settings gave the same figures within 2 pA.
+
+## Lock run settings
+
+The whole-loop lock run uses the trapezoidal rule with a 35 ps maximum step, reltol 1e-3 and KLU,
+and its start-up noise source stops at 150 ns. `make lock-reference` runs the same bench with Gear
+integration at 15 ps and reltol 1e-4, as the first cut did.
+
+At tt the two settings give (lock run from the CI run above; reference from `make lock-reference`
+at commit 80f0910 on 2026-12-24, with `-j 1`; the bench's netlists were the same):
+
+| figure | lock run | reference | row |
+|---|---|---|---|
+| freq_error_ppm | 25.7 | 2.4 | lock, lock_typical: at most 200 |
+| lock_time_us | 1.231 | 1.231 | none (the 1.5 us of the specification is the start of the window) |
+| idd_ma | 5.108 | 5.108 | supply_current: at most 6 |
+| spur_dbc | -66.4 | -65.9 | reference_spur, stretch: at most -50 |
+| vtune_lock_v | 0.718 | 0.710 | vtune_lock: 0.3 to 0.85 |
+| band picked, first_fb_offset_ns | 2, 0.19 | 2, 0.11 | none |
+
+Lock time, supply current and band agree to the printed digits and the spur within 0.5 dB. The
+frequency error differs by 23 ppm, 12% of its limit: over 1.5 to 2.0 us the loop is still ringing
+out by tens of ppm, and 23 ppm is 12 ps of phase over the 0.5 us window, so the figure follows the
+small differences in the settling. Both runs hold the row with more than 170 ppm to spare, but the
+row's margin is read to about 25 ppm, not to the printed digits. The trapezoidal rule at 35 ps
+slows the tank by about 0.15% at the same vtune (8.8 mV at 155 MHz/V), which the loop takes out
+with that much more vtune: the lock run's vtune_lock is the higher of the two, so it reads that
+row's upper margin on the safe side.
+
+`make lock-cold` (the same run settings, the filter starting at 0.1 V; run at commit 91d608c on
+2026-12-24) locks at tt with 36.3 ppm, a lock time of 1.27 us and a spur of -62.8 dBc.
+
+## CPU time
+
+The clean-clone CI run above took 167.8 CPU-minutes for `make test` (/usr/bin/time, user and
+system), against the budget of 200 that lets 2 cores finish within 100 minutes. `.ci/run` samples
+every process under build/signoff once a second and prints the time by bench; processes shorter
+than a second are missed, so the table sums to less than the whole.
+
+| configuration | bench or check | CPU-minutes |
+|---|---|---|
+| hulver | lock (five corners) | 72.5 |
+| hulver | tune | 20.4 |
+| hulver | vco_mismatch | 12.6 |
+| hulver | cp | 11.0 |
+| hulver | faults (cp_mismatch again under the planted fault) | 9.0 |
+| hulver | loop | 8.5 |
+| hulver | counter_check | 6.2 |
+| hulver | phase_noise | 5.5 |
+| hulver | bias_startup | 3.3 |
+| hulver | vco_startup | 3.2 |
+| vco_core | vco_startup | 3.2 |
+| hulver | prescaler_start | 2.5 |
+| hulver | buffer | 1.5 |
+| hulver | pfd | 1.5 |
+| hulver | precharge | 1.0 |
+| hulver | standby | 0.5 |
+| vco_core | drc | 0.3 |
+| hulver | bias_mismatch | 0.2 |
+| hulver | vpre_loop, bias_loop; vco_core faults | under 0.1 each |
+| all | sampled | 163.0 |
+
+The lock run alone at tt (`signoff sim signoff/hulver.toml lock --corner tt -j 1` at commit
+eda775d, nothing else running, timed by /usr/bin/time) took 13.5 CPU-minutes (810 s user, 2 s
+system), of which the band search is about 1.5.
 
 ## Building and testing
 
-`make` netlists every schematic, synthesises the counter and runs the lock bench at tt. `make test`
-runs the Tcl measurement tests and `signoff run` on each configuration in signoff/. `.ci/run` does
-what CI does: it installs the Debian packages the project uses, checks for the chip machine's tools
-(ngspice, xschem, Yosys, Icarus, tclsh with tcllib and tcltest, signoff) and the kit under
-PDK_ROOT, prints signoff/pending and calls `make test`.
+`make` netlists every schematic, synthesises the counter and runs the lock bench at tt.
+`make layout` draws the VCO core and writes its GDS and merged extraction under build/. `make test`
+runs the Tcl measurement tests and `signoff run` on each configuration in signoff/, side by side.
+`.ci/run` does what CI does: it installs the Debian packages the project uses, checks for the chip
+machine's tools (ngspice, xschem, Yosys, Icarus, Magic, Netgen, KLayout, tclsh with tcllib and
+tcltest, signoff, a Python with the klayout module) and the kit under PDK_ROOT, prints
+signoff/pending, calls `make test` and prints its CPU time by bench.
 
 The project needs `signoff`, the sign-off tool of the machine, which judges what the project builds
 and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -126,9 +246,12 @@ row not yet met and every part of the specification not yet built, each with its
 figure.
 
 While designing, one bench at one corner runs with
-`signoff sim signoff/hulver.toml BENCH --corner tt`.
+`signoff sim signoff/hulver.toml BENCH --corner tt`. Longer runs outside CI are make targets:
+`lock-reference`, `lock-cold` (the lock from a filter left at 0.1 V by a cold supply),
+`tune-wiring` and `crossings`.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, each finding with its fix and the bench that covers it.
 - doc/failures.rst: design failures met, with their causes and fixes.
+- doc/crossings.rst: every row's figure at the supply and temperature crossings.
