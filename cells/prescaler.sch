@@ -314,7 +314,7 @@ C {lab_pin.sym} 20 2170 0 1 {name=l183 lab=t2a}
 C {lab_pin.sym} -20 2200 0 0 {name=l184 lab=g2p}
 C {lab_pin.sym} 20 2230 0 1 {name=l185 lab=s2a}
 C {lab_pin.sym} 20 2200 0 1 {name=l186 lab=vss}
-T {clock pair, 20u: the coupled clock of 0.2 V a side steers the whole tail at 85 C and 1.08 V} 40 2238 0 0 0.2 0.2 {}
+T {clock pair, 20u: with stage 1's 0.5 V swing, steers the whole tail at ss, 85 C, 1.08 V (10u lost half periods there)} 40 2238 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=Mc2a_2 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 2170 0 1 {name=l187 lab=h2a}
 C {lab_pin.sym} 320 2200 0 0 {name=l188 lab=g2n}
