@@ -28,6 +28,20 @@ proc cpu_usage::owner {path root} {
     return {}
 }
 
+# configuration and bench of a process from its working folder and the raw
+# text of /proc/PID/cmdline, whose arguments are separated by NUL bytes; an
+# argument is never read as a Tcl list, since any process on the machine
+# may have quotes or braces in its command line
+proc cpu_usage::process_owner {cwd cmdline root} {
+    foreach path [concat [list $cwd] [split [string trimright $cmdline \0] \0]] {
+        set where [owner $path $root]
+        if {[llength $where]} {
+            return $where
+        }
+    }
+    return {}
+}
+
 # one line a process: pid, start, seconds of cpu, configuration, bench
 proc cpu_usage::sample {output stop} {
     variable tick
@@ -43,7 +57,7 @@ proc cpu_usage::sample {output stop} {
                 close $handle
                 set cwd [file readlink [file join $folder cwd]]
                 set handle [open [file join $folder cmdline] r]
-                set command [string map {\0 { }} [read $handle]]
+                set command [read $handle]
                 close $handle
             }]} continue
             set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ) $stat] + 2}] end]]
@@ -51,10 +65,7 @@ proc cpu_usage::sample {output stop} {
                 || ![string is wideinteger -strict [lindex $fields 11]]
                 || ![string is wideinteger -strict [lindex $fields 12]]} continue
             set seconds [expr {([lindex $fields 11] + [lindex $fields 12]) / $tick}]
-            set where {}
-            foreach path [concat [list $cwd] $command] {
-                if {[llength [set where [owner $path $root]]]} break
-            }
+            set where [process_owner $cwd $command $root]
             if {![llength $where]} continue
             dict set seen "[file tail $folder] [lindex $fields 19]" [list $seconds {*}$where]
         }

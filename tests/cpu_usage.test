@@ -13,6 +13,12 @@ test cpu_usage-5 {a run of another tree is left out} -body {
         [cpu_usage::owner /tmp/c/build/signoff/hulver/spec/cp/tt_sample_1 /tmp/c]
 } -result {{} {hulver cp}}
 
+test cpu_usage-6 {a command line with quotes and braces, read by its NUL separators} -body {
+    list [cpu_usage::process_owner / "sh\0-c\0echo \"The\"The \{x\0/c/build/signoff/hulver/spec/cp/ss\0" /c] \
+        [cpu_usage::process_owner /c/build/signoff/hulver/spec/lock/tt "ngspice\0-b\0" /c] \
+        [cpu_usage::process_owner /tmp "make\0\"The\"The\0" /c]
+} -result {{hulver cp} {hulver lock} {}}
+
 test cpu_usage-2 {minutes summed by bench, the largest first} -body {
     cpu_usage::table {{101 5 60 hulver cp} {102 7 600 hulver lock} {103 9 30 hulver cp} {} {104 2 6 vco_core drc}}
 } -result {{hulver lock 10.0} {hulver cp 1.5} {vco_core drc 0.1}}
