@@ -35,6 +35,12 @@ build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl scripts/sp
 	@mkdir -p build/netlist build/counter
 	TMPDIR=/tmp yosys -q -c scripts/synth_counter.tcl >build/counter/yosys.log 2>&1 || { tail -n 30 build/counter/yosys.log; exit 1; }
 
+# the counter through the stock OpenROAD flow into build/flow, timed at the
+# slow and fast corners, as the bench that CI runs
+.PHONY: flow
+flow:
+	signoff sim signoff/hulver.toml flow --corner tt
+
 layout: build/layout/vco_core.gds build/pex/vco_core.spice
 
 # Magic writes rppd without EXTBlock, which the DRC deck and the extraction
