@@ -10,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter layout lock lock-cold lock-reference tune-wiring test tcltest signoff plots clean
+.PHONY: all netlists counter model layout lock lock-cold lock-reference tune-wiring test tcltest signoff plots clean
 
 all: netlists lock
 
@@ -40,6 +40,23 @@ build/netlist/counter.spice: rtl/counter.sv scripts/synth_counter.tcl scripts/sp
 .PHONY: flow
 flow:
 	signoff sim signoff/hulver.toml flow --corner tt
+
+# the loop model and the counter's logic bench, under Verilator
+VERILATOR := verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-UNUSEDSIGNAL \
+  -Wno-ZERODLY -Wno-SYNCASYNCNET -Wno-PROCASSINIT
+MODEL_SOURCES := model/hulver_loop.sv rtl/counter.sv
+
+model: build/model/model_run build/model/logic_bench
+
+build/model/model_run: $(MODEL_SOURCES) model/model_run.sv
+	@mkdir -p build/model
+	$(VERILATOR) --top-module model_run -Mdir build/model/model_run.obj -o ../model_run \
+	  $^ >build/model/model_run.log 2>&1 || { tail -n 30 build/model/model_run.log; exit 1; }
+
+build/model/logic_bench: $(MODEL_SOURCES) model/logic_bench.sv
+	@mkdir -p build/model
+	$(VERILATOR) --top-module logic_bench -Mdir build/model/logic_bench.obj -o ../logic_bench \
+	  $^ >build/model/logic_bench.log 2>&1 || { tail -n 30 build/model/logic_bench.log; exit 1; }
 
 layout: build/layout/vco_core.gds build/pex/vco_core.spice
 
@@ -107,13 +124,13 @@ crossings: netlists layout
 	sed -n 's/^deck //p' build/crossings/runs | xargs -L 1 -P 2 sh -c '$(CROSSING_RUN)'
 	tclsh scripts/crossings.tcl table signoff/hulver.toml build/crossings doc/crossings.rst $(CROSSINGS)
 
-test: netlists tcltest signoff
+test: netlists model tcltest signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
 # the configurations run side by side, each into its own log, printed in turn
-signoff: netlists layout
+signoff: netlists model layout
 	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config >build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \

@@ -1,5 +1,3 @@
-# The counter through the stock ORFS flow on ihp-sg13g2 (scripts/flow.tcl runs
-# it with DESIGN_CONFIG set to this file, WORK_HOME under build/flow)
 FLOW_INPUTS := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT := $(abspath $(FLOW_INPUTS)/..)
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib

@@ -1,7 +1,5 @@
-# Constraints of the counter (rtl/counter.sv), for the stock ORFS flow and for
-# the timing of the routed design by flow/timing.tcl, one corner at a time.
-# Port budgets count from the clock tree's mean arrival once it is built:
-# the flow reads this file again after the tree (flow/post_cts.tcl).
+# Port budgets count from the tree's mean arrival once it is built, so the
+# flow reads this file again after the tree (flow/post_cts.tcl).
 source /opt/signoff/sdc.tcl
 
 # the prescaler's output, 916 MHz / 4

@@ -1,10 +1,4 @@
-# Timing of the routed counter at one corner, with the SDC's 5% derate:
-#   openroad -exit -no_init -threads 1 flow/timing.tcl
-# with TIMING_ODB (6_final.odb), TIMING_CORNER (slow or fast), TIMING_LIB (its
-# Liberty), TIMING_SDC, TIMING_RULES (the platform's RCX rules),
-# TIMING_RC_FACTOR (slow: 1.11, fast: 0.89, as the kit's max and min RC about
-# the rules' nominal) and TIMING_REPORT, the summary that scripts/flow.tcl
-# reads. Paths and checks go to stdout, the step's log.
+# run by scripts/flow.tcl once for each corner, with its settings in TIMING_*
 foreach name {TIMING_ODB TIMING_CORNER TIMING_LIB TIMING_SDC TIMING_RULES TIMING_RC_FACTOR TIMING_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "timing.tcl: $name is not set" }
 }

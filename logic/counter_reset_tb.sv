@@ -1,13 +1,7 @@
 `timescale 1ps / 1ps
 
-// Reset test of the counter's synthesised netlist (build/counter/counter.v)
-// with the kit's cell models, run by scripts/reset_test.tcl. The models start
-// unknown. en is held low from the start with ref running and clk stopped, as
-// in the IP, where the prescaler is held by start. From then on every output
-// must be known, and the counter must work: start at the fifth rising ref
-// edge after en, fb the clock divided by 8, and both back to 0 when en falls
-// again in the middle of a count. Prints unknown_outputs (samples every 100 ps
-// of an output that is not 0 or 1, after the reset is applied) and failures.
+// The kit's cell models start unknown: from reset on, every output must be
+// known. Unknown outputs are counted every 100 ps.
 module counter_reset_tb;
 
     localparam int RefHalf = 17467;

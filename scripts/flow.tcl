@@ -1,15 +1,9 @@
-# The counter through the stock ORFS flow on ihp-sg13g2 (flow/config.mk), into
-# build/flow, then the routed design timed at the slow and at the fast corner,
-# one corner at a time, with the SDC's 5% derate (flow/timing.tcl). Prints
-# route_violations, setup_slack_ns and hold_slack_ns, the worst of both
-# corners, and exits non-zero when the flow, a report or a figure fails.
 package require json
 
 namespace eval flow {
     namespace export route_violations timing_report worst run
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # Liberty of each corner, and the scale of the platform's RCX rules that
-    # stands for its RC corner, max RC at slow and min RC at fast
+    # the platform's RCX rules are nominal; max and min RC lie about 11% either side
     variable corners {
         slow {lib sg13g2_stdcell_slow_1p08V_125C.lib rc 1.11}
         fast {lib sg13g2_stdcell_fast_1p32V_m40C.lib rc 0.89}
@@ -114,6 +108,9 @@ proc flow::run {} {
     # Yosys's abc hangs where TMPDIR is long
     set ::env(TMPDIR) /tmp
     set work [file join $root build flow]
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set work [file join $::env(SIGNOFF_DIR) flow]
+    }
     file delete -force $work
     file mkdir [file join $work timing]
 

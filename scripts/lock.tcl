@@ -39,13 +39,17 @@ proc lock::error_ppm {frequency target} {
 # the time after which the frequency, averaged over each reference period,
 # stays within the tolerance until the end; the end itself if it never does
 proc lock::lock_time {times values target period tolerance_ppm} {
-    set edges [wave::crossings $times $values 0.0 rise]
+    return [settle_time [wave::crossings $times $values 0.0 rise] [lindex $times end] \
+        $target $period $tolerance_ppm]
+}
+
+# as lock_time, from the rising crossings of a run that ends at stop
+proc lock::settle_time {edges stop target period tolerance_ppm} {
     if {[llength $edges] < 64} {
         error "lock: only [llength $edges] cycles in the run"
     }
     set cycles [expr {int(round($target * $period))}]
-    set settled [lindex $times end]
-    set last [lindex $edges end]
+    set settled $stop
     for {set i [expr {[llength $edges] - 1 - $cycles}]} {$i >= 0} {incr i -$cycles} {
         set first [lindex $edges $i]
         set end [lindex $edges [expr {$i + $cycles}]]
@@ -237,40 +241,41 @@ xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     puts $handle ".tran 10p $stop 0 [dict get $settings step]"
     puts $handle ".control"
     puts $handle "set num_threads=1"
-    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply) v(xdut.fb) v(xdut.ref_gated) v(xdut.start)"
+    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply) v(xdut.fb) v(xdut.ref_gated) v(xdut.start) v(xdut.clk)"
     puts $handle "run"
     puts $handle "let lo = v(lo_p) - v(lo_n)"
     puts $handle "let idd = -i(vsupply)"
     puts $handle "wrdata [file join [file dirname $path] loop.txt] lo v(xdut.vcp) v(xdut.vtune) idd"
-    puts $handle "wrdata [file join [file dirname $path] edges.txt] v(xdut.fb) v(xdut.ref_gated) v(xdut.start)"
+    puts $handle "wrdata [file join [file dirname $path] edges.txt] v(xdut.fb) v(xdut.ref_gated) v(xdut.start) v(xdut.clk)"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
 }
 
-proc lock::run {{mode run}} {
+# band search, then the deck of the run from enable in the picked band
+proc lock::prepare {folder {mode run}} {
+    file mkdir $folder
+    lassign [vco::search lock_pick] band points
+    set deck [file join $folder run.sp]
+    file delete [file join $folder loop.txt] [file join $folder edges.txt]
+    lock::deck $deck $band [vco::seed] $mode
+    return [dict create band $band vpre [dict get $points $band vtune] deck $deck folder $folder]
+}
+
+proc lock::simulate {deck} {
+    if {[catch {exec ngspice -b $deck >& [file join [file dirname $deck] run.log]} message]} {
+        error "lock: ngspice failed: $message"
+    }
+}
+
+# figures of a finished run, and its waveforms for other measurements
+proc lock::measure {folder} {
     variable target_hz
     variable ref_hz
     variable stop
     variable window
     variable tolerance_ppm
-    set folder [file join [vco::setting SIGNOFF_DIR] loop]
-    file mkdir $folder
-
-    # band search at this corner
-    lassign [vco::search lock_pick] band points
-    puts "band_pick = $band"
-    puts "vpre_v = [format %.4f [dict get $points $band vtune]]"
-
-    set deck [file join $folder run.sp]
-    set table [file join $folder loop.txt]
-    set edges [file join $folder edges.txt]
-    file delete $table $edges
-    lock::deck $deck $band [vco::seed] $mode
-    if {[catch {exec ngspice -b $deck >& [file join $folder run.log]} message]} {
-        error "lock: ngspice failed: $message"
-    }
-    set rows [wave::read_table $table {lo vcp vtune idd}]
+    set rows [wave::read_table [file join $folder loop.txt] {lo vcp vtune idd}]
     if {[lindex $rows end 0] < $stop * 0.999} {
         error "lock: the run stopped at [lindex $rows end 0] s"
     }
@@ -283,20 +288,33 @@ proc lock::run {{mode run}} {
 
     set frequency [frequency $times $lo $from $to]
     lassign [extremes $times $vcp 175e-9] vcp_min vcp_max
-    puts "freq_mhz = [format %.6f [expr {$frequency / 1e6}]]"
-    puts "freq_error_ppm = [format %.3f [error_ppm $frequency $target_hz]]"
-    puts "idd_ma = [format %.4f [expr {[mean $times $idd $from $to] * 1e3}]]"
-    puts "lock_time_us = [format %.4f [expr {[lock_time $times $lo $target_hz [expr {1.0 / $ref_hz}] $tolerance_ppm] * 1e6}]]"
-    puts "vtune_start_v = [format %.4f [lindex $vtune 0]]"
-    puts "standby_ua = [format %.3f [expr {[lindex $idd 0] * 1e6}]]"
-    puts "vcp_min_v = [format %.4f $vcp_min]"
-    puts "vcp_max_v = [format %.4f $vcp_max]"
-    puts "vtune_lock_v = [format %.4f [mean $times $vtune $from $to]]"
-    set rows [wave::read_table $edges {fb ref start}]
-    set offset [first_fb_offset [wave::column $rows 0] [wave::column $rows 1] [wave::column $rows 2] \
-        [wave::column $rows 3] [expr {[vco::setting SIGNOFF_VDD] / 2.0}]]
-    puts "first_fb_offset_ns = [format %.4f [expr {$offset * 1e9}]]"
-    puts "spur_dbc = [format %.2f [spur_dbc $times $lo $frequency $ref_hz $from $to]]"
+    set figures [dict create]
+    dict set figures freq_mhz [format %.6f [expr {$frequency / 1e6}]]
+    dict set figures freq_error_ppm [format %.3f [error_ppm $frequency $target_hz]]
+    dict set figures idd_ma [format %.4f [expr {[mean $times $idd $from $to] * 1e3}]]
+    dict set figures lock_time_us [format %.4f [expr {[lock_time $times $lo $target_hz [expr {1.0 / $ref_hz}] $tolerance_ppm] * 1e6}]]
+    dict set figures vtune_start_v [format %.4f [lindex $vtune 0]]
+    dict set figures standby_ua [format %.3f [expr {[lindex $idd 0] * 1e6}]]
+    dict set figures vcp_min_v [format %.4f $vcp_min]
+    dict set figures vcp_max_v [format %.4f $vcp_max]
+    dict set figures vtune_lock_v [format %.4f [mean $times $vtune $from $to]]
+    set edges [wave::read_table [file join $folder edges.txt] {fb ref start clk}]
+    set offset [first_fb_offset [wave::column $edges 0] [wave::column $edges 1] [wave::column $edges 2] \
+        [wave::column $edges 3] [expr {[vco::setting SIGNOFF_VDD] / 2.0}]]
+    dict set figures first_fb_offset_ns [format %.4f [expr {$offset * 1e9}]]
+    dict set figures spur_dbc [format %.2f [spur_dbc $times $lo $frequency $ref_hz $from $to]]
+    return [list $figures $rows $edges]
+}
+
+proc lock::run {{mode run}} {
+    set folder [file join [vco::setting SIGNOFF_DIR] loop]
+    set prepared [prepare $folder $mode]
+    puts "band_pick = [dict get $prepared band]"
+    puts "vpre_v = [format %.4f [dict get $prepared vpre]]"
+    simulate [dict get $prepared deck]
+    dict for {name value} [lindex [measure $folder] 0] {
+        puts "$name = $value"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,10 +1,3 @@
-# The counter's reset test: logic/counter_reset_tb.sv in Icarus on the
-# synthesised netlist (build/counter/counter.v, from make counter) with the
-# kit's cell models, which start unknown. reset_test::run compiles and runs it
-# in a folder and returns {unknown_outputs N failures M}; as a main script,
-#   tclsh scripts/reset_test.tcl [FOLDER [NETLIST]]
-# prints the two lines (FOLDER defaults to $SIGNOFF_DIR, else build/reset_test).
-
 namespace eval reset_test {
     namespace export run parse
     variable root [file dirname [file dirname [file normalize [info script]]]]

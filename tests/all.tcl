@@ -1,6 +1,9 @@
 package require tcltest 2
 namespace import tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+# scratch files of the tests go under build, never beside the sources
+set scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tcltest]
+file mkdir $scratch
+configure -testdir [file dirname [file normalize [info script]]] -tmpdir $scratch -singleproc 1 {*}$argv
 
 # runAllTests returns normally on failures, so the exit code is set here from
 # the counts that the last cleanup saw

@@ -1,0 +1,436 @@
+source [file join [file dirname [file normalize [info script]]] lock.tcl]
+source [file join [file dirname [file normalize [info script]]] loop.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable binary [file join $root build model model_run]
+    variable ac_hz 1e6
+    variable tune_step 0.1
+    variable pi 3.14159265358979323846
+}
+
+proc model::header {handle title} {
+    puts $handle $title
+    puts $handle ".include [vco::setting SIGNOFF_HEADER]"
+    puts $handle ".include [vco::setting SIGNOFF_NETLIST]"
+    puts $handle ".option seed=[vco::seed]"
+    puts $handle "vsupply vdd 0 {vdd}"
+}
+
+# pump current into vcp against vcp from 0 V to vdd, idle and with up or dn
+# held on, as dc sweeps
+proc model::pump_deck {path vdd} {
+    set handle [open $path w]
+    header $handle "pump currents from 0 V to vdd"
+    puts $handle {
+.param up_on = 0
+.param dn_on = 0
+ven en_source 0 {vdd}
+ren en_source en 1k
+vstart start_source 0 {vdd}
+rstart start_source start 1k
+vup up 0 {up_on * vdd}
+vupb upb 0 {(1 - up_on) * vdd}
+vdn dn 0 {dn_on * vdd}
+vdnb dnb 0 {(1 - dn_on) * vdd}
+
+xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
+xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
+xfilter vcp vc2 vtune 0 loop_filter
+vforce vcp 0 0
+}
+    puts $handle [loop::mirror_loads {ivco idiv iconv}]
+    set sweep [format "dc vforce 0 %.4f 0.025" $vdd]
+    puts $handle [string map [list @SWEEP@ $sweep] {
+.control
+@SWEEP@
+wrdata pump_idle.txt i(vforce)
+alterparam up_on = 1
+reset
+@SWEEP@
+wrdata pump_up.txt i(vforce)
+alterparam up_on = 0
+alterparam dn_on = 1
+reset
+@SWEEP@
+wrdata pump_down.txt i(vforce)
+.endc
+.end}]
+    close $handle
+}
+
+# currents at each vcp: up and down are the changes from idle, both positive
+proc model::pump_table {folder} {
+    set tables {}
+    foreach name {idle up down} {
+        set rows [wave::read_table [file join $folder pump_$name.txt] {current}]
+        if {[llength $rows] < 2} {
+            error "model: pump_$name.txt has fewer than two points"
+        }
+        lappend tables $rows
+    }
+    lassign $tables idle up down
+    if {[llength $up] != [llength $idle] || [llength $down] != [llength $idle]} {
+        error "model: the pump sweeps differ in length"
+    }
+    set table {}
+    foreach i $idle u $up d $down {
+        lassign $i volts idle_amps
+        lappend table [list $volts [expr {[lindex $u 1] - $idle_amps}] [expr {$idle_amps - [lindex $d 1]}]]
+    }
+    return $table
+}
+
+# filter elements at one frequency: vcp, vc2 and vtune are each held by a
+# source, and one at a time carries 1 V of ac. The pump is idle on vcp and
+# the vco of the picked band loads vtune.
+proc model::filter_deck {path band vpre} {
+    variable ac_hz
+    set band1 [expr {$band >> 1 ? "{vdd}" : 0}]
+    set band0 [expr {$band & 1 ? "{vdd}" : 0}]
+    set handle [open $path w]
+    header $handle "loop filter elements, band $band"
+    puts $handle [string map [list @BAND1@ $band1 @BAND0@ $band0 @VPRE@ $vpre] {
+.param on_vcp = 1
+.param on_vc2 = 0
+.param on_vtune = 0
+ven en_source 0 {vdd}
+ren en_source en 1k
+vstart start_source 0 {vdd}
+rstart start_source start 1k
+vband1 band1_source 0 @BAND1@
+rband1 band1_source band1 1k
+vband0 band0_source 0 @BAND0@
+rband0 band0_source band0 1k
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+
+xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
+xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
+xfilter vcp vc2 vtune 0 loop_filter
+xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
+xcoil tank_p tank_n vdd coil
+vhold_vcp vcp 0 dc @VPRE@ ac {on_vcp}
+vhold_vc2 vc2 0 dc @VPRE@ ac {on_vc2}
+vhold_vtune vtune 0 dc @VPRE@ ac {on_vtune}
+}]
+    puts $handle [loop::mirror_loads {idiv iconv}]
+    set sweep [format "ac lin 1 %g %g" $ac_hz $ac_hz]
+    puts $handle [string map [list @SWEEP@ $sweep] {
+.control
+@SWEEP@
+let vcp_im = imag(i(vhold_vcp))
+let vc2_re = real(i(vhold_vc2))
+let vtune_re = real(i(vhold_vtune))
+echo "vcp_im = $&vcp_im"
+echo "vc2_re = $&vc2_re"
+echo "vtune_re = $&vtune_re"
+alterparam on_vcp = 0
+alterparam on_vc2 = 1
+reset
+@SWEEP@
+let c2_im = imag(i(vhold_vc2))
+echo "c2_im = $&c2_im"
+alterparam on_vc2 = 0
+alterparam on_vtune = 1
+reset
+@SWEEP@
+let c3_im = imag(i(vhold_vtune))
+echo "c3_im = $&c3_im"
+.endc
+.end}]
+    close $handle
+}
+
+# element values from the source currents of the filter deck. Each current
+# is the admittance seen from its node, and its sign only says which way it
+# flows, so magnitudes are taken.
+proc model::filter_values {log} {
+    variable ac_hz
+    variable pi
+    set currents [loop::figures $log {vcp_im vc2_re vtune_re c2_im c3_im}]
+    set omega [expr {2.0 * $pi * $ac_hz}]
+    set values {}
+    foreach {name current kind} {c1 vcp_im c r2 vc2_re r r3 vtune_re r c2 c2_im c c3 c3_im c} {
+        set amps [expr {abs([dict get $currents $current])}]
+        if {$amps <= 0} {
+            error "model: no current for $name in $log"
+        }
+        dict set values $name [expr {$kind eq "c" ? $amps / $omega : 1.0 / $amps}]
+    }
+    return $values
+}
+
+# up and dn widths when ref and fb rise together, after start
+proc model::pfd_deck {path} {
+    set handle [open $path w]
+    header $handle "pfd reset pulse"
+    puts $handle {
+vss vss 0 0
+vstart start_source 0 pwl(0 0 5n 0 5.2n {vdd})
+rstart start_source start 1k
+vref ref_source 0 pulse(0 {vdd} 10n 200p 200p 17.3n 34.934n)
+rref ref_source ref 50
+vfb fb_source 0 pulse(0 {vdd} 10n 200p 200p 17.3n 34.934n)
+rfb fb_source fb 50
+xpfd vdd vss ref fb start up upb dn dnb pfd
+xload_up up vss cparasitic c=10f
+xload_upb upb vss cparasitic c=10f
+xload_dn dn vss cparasitic c=10f
+xload_dnb dnb vss cparasitic c=10f
+.tran 5p 30n
+.control
+run
+let half = v(vdd)[0] / 2
+meas tran up_width trig v(up) val=$&half td=8n rise=1 targ v(up) val=$&half td=8n fall=1
+meas tran dn_width trig v(dn) val=$&half td=8n rise=1 targ v(dn) val=$&half td=8n fall=1
+let reset_pulse = (up_width + dn_width) / 2
+echo "reset_pulse = $&reset_pulse"
+.endc
+.end}
+    close $handle
+}
+
+# vtune levels of the tuning curve, on a 0.1 V grid inside 0.1 V of the rails
+proc model::tune_levels {vdd} {
+    variable tune_step
+    set levels {}
+    for {set level 0.2} {$level <= $vdd - 0.2 + 1e-9} {set level [expr {$level + $tune_step}]} {
+        lappend levels [format %.3f $level]
+    }
+    return $levels
+}
+
+# last element of a sorted list below a value, and its index
+proc model::before {values time} {
+    set found -1
+    foreach value $values {
+        if {$value >= $time} break
+        incr found
+    }
+    if {$found < 0} {
+        error "model: no crossing before $time s"
+    }
+    return [list [lindex $values $found] $found]
+}
+
+# what the transistor run says of the start: the reference edge that raised
+# start, the vco's phase there, the vco edge that first raised clk, the
+# prescaler and fb delays and the filter voltages at that edge
+proc model::start_figures {loop_rows edge_rows vdd} {
+    set times [wave::column $loop_rows 0]
+    set vco [wave::crossings $times [wave::column $loop_rows 1] 0.0 rise]
+    set edge_times [wave::column $edge_rows 0]
+    set level [expr {$vdd / 2.0}]
+    set fb [wave::crossings $edge_times [wave::column $edge_rows 1] $level rise]
+    set ref [wave::crossings $edge_times [wave::column $edge_rows 2] $level rise]
+    set start [wave::crossings $edge_times [wave::column $edge_rows 3] $level rise]
+    set clk [wave::crossings $edge_times [wave::column $edge_rows 4] $level rise]
+    if {![llength $start]} {
+        error "model: start never rises"
+    }
+    set start [lindex $start 0]
+    lassign [before $ref $start] ref_start ref_index
+    lassign [before $vco $ref_start] vco_before vco_index
+    set period [expr {[lindex $vco [expr {$vco_index + 1}]] - $vco_before}]
+    set phase [expr {($ref_start - $vco_before) / $period}]
+
+    set clk_after {}
+    foreach edge $clk {
+        if {$edge > $start} {
+            lappend clk_after $edge
+        }
+    }
+    if {[llength $clk_after] < 8} {
+        error "model: [llength $clk_after] clk edges after start"
+    }
+    set first_clk [lindex $clk_after 0]
+    lassign [before $vco $first_clk] vco_first first_index
+    set first_fb {}
+    foreach edge $fb {
+        if {$edge > $start} {
+            set first_fb $edge
+            break
+        }
+    }
+    if {$first_fb eq ""} {
+        error "model: no fb edge after start"
+    }
+    return [dict create ref_start $ref_start ref_index $ref_index start_phase $phase \
+        first_toggle [expr {$first_index - $vco_index}] \
+        prescaler_delay [expr {$first_clk - $vco_first}] \
+        fb_delay [expr {$first_fb - [lindex $clk_after 7]}] \
+        first_fb_offset [expr {$first_fb - [lindex $ref [expr {$ref_index + 1}]]}] \
+        vcp_start [interpolate $times [wave::column $loop_rows 2] $ref_start] \
+        vtune_start [interpolate $times [wave::column $loop_rows 3] $ref_start]]
+}
+
+proc model::interpolate {times values time} {
+    set previous_time {}
+    foreach t $times v $values {
+        if {$t >= $time} {
+            if {$previous_time eq ""} {
+                return $v
+            }
+            return [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    error "model: $time s is past the run"
+}
+
+proc model::write_parameters {path values pump tune} {
+    set handle [open $path w]
+    dict for {name value} $values {
+        puts $handle "$name $value"
+    }
+    foreach row $pump {
+        puts $handle "pump [join $row { }]"
+    }
+    foreach row $tune {
+        puts $handle "tune [join $row { }]"
+    }
+    close $handle
+}
+
+# the model from enable with ref's edges where the transistor run had them;
+# returns the rising vco edges and the first fb edge's offset
+proc model::simulate {folder parameters ref_first stop} {
+    variable binary
+    if {![file executable $binary]} {
+        error "model: no model binary $binary (make model)"
+    }
+    set vco [file join $folder model_vco.txt]
+    set logic [file join $folder model_edges.txt]
+    file delete $vco $logic
+    if {[catch {exec $binary +parameters=$parameters +vco_edges=$vco +logic_edges=$logic \
+            +ref_first=$ref_first +en_time=[expr {$ref_first + 0.2e-9}] +stop=$stop \
+            >& [file join $folder model.log]} message]} {
+        error "model: the model run failed: $message"
+    }
+    set edges [read_times $vco]
+    set handle [open $logic r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set refs {}
+    set fbs {}
+    set start {}
+    foreach line $lines {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "model: $logic: unreadable line '$line'"
+        }
+        lassign $line kind time
+        switch -- $kind {
+            ref { lappend refs $time }
+            fb { lappend fbs $time }
+            start { set start $time }
+            default { error "model: $logic: unknown edge '$kind'" }
+        }
+    }
+    if {$start eq "" || ![llength $fbs]} {
+        error "model: the model never started"
+    }
+    set index [lsearch -exact $refs $start]
+    if {$index < 0 || $index + 1 >= [llength $refs]} {
+        error "model: no reference edge after start"
+    }
+    return [list $edges [expr {[lindex $fbs 0] - [lindex $refs [expr {$index + 1}]]}]]
+}
+
+# one time a line, rising
+proc model::read_times {path} {
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set times {}
+    foreach line $lines {
+        if {![string is double -strict $line] || [string match -nocase *n* $line]} {
+            error "model: $path: not a time '$line'"
+        }
+        if {[llength $times] && $line <= [lindex $times end]} {
+            error "model: $path: $line does not rise"
+        }
+        lappend times $line
+    }
+    return $times
+}
+
+proc model::run {} {
+    set vdd [vco::setting SIGNOFF_VDD]
+    set here [vco::setting SIGNOFF_DIR]
+
+    # band search and the transistor run's deck
+    set prepared [lock::prepare [file join $here loop]]
+    set band [dict get $prepared band]
+    set vpre [dict get $prepared vpre]
+    puts "band_pick = $band"
+
+    # blocks beside the transistor run
+    set decks [list [dict get $prepared deck]]
+    foreach name {pump filter pfd} {
+        set folder [file join $here model_$name]
+        file mkdir $folder
+        file delete -force {*}[glob -nocomplain -directory $folder *]
+        lappend decks [file join $folder run.sp]
+    }
+    lassign [lrange $decks 1 end] pump filter pfd
+    pump_deck $pump $vdd
+    filter_deck $filter $band $vpre
+    pfd_deck $pfd
+    set tune_folder [file join $here model_tune]
+    file mkdir $tune_folder
+    file delete -force {*}[glob -nocomplain -directory $tune_folder *]
+    set levels [tune_levels $vdd]
+    set tune_stop [vco::deck [file join $tune_folder run.sp] $band $levels]
+    lappend decks [file join $tune_folder run.sp]
+    vco::run_decks $decks
+
+    # transistor figures
+    lassign [lock::measure [dict get $prepared folder]] figures loop_rows edge_rows
+    set start [start_figures $loop_rows $edge_rows $vdd]
+
+    # model parameters
+    set values [filter_values [file join $here model_filter run.log]]
+    dict set values reset_pulse [dict get [loop::figures [file join $here model_pfd run.log] reset_pulse] reset_pulse]
+    foreach name {prescaler_delay fb_delay first_toggle vcp_start vtune_start start_phase} {
+        dict set values $name [dict get $start $name]
+    }
+    set rows [wave::read_table [file join $tune_folder tank.txt] {vd vtune}]
+    if {[lindex $rows end 0] < $tune_stop * 0.999} {
+        error "model: the tuning run stopped at [lindex $rows end 0] s"
+    }
+    set tune {}
+    foreach point [vco::settle $rows 80e-9 30e-9 [llength $levels]] {
+        lappend tune [list [dict get $point vtune] [dict get $point frequency]]
+    }
+    set parameters [file join $here model_parameters.txt]
+    write_parameters $parameters $values [pump_table [file join $here model_pump]] $tune
+
+    # the model with ref's edges on the transistors' own
+    set period [expr {1.0 / $lock::ref_hz}]
+    set ref_first [expr {[dict get $start ref_start] - [dict get $start ref_index] * $period}]
+    lassign [simulate $here $parameters $ref_first $lock::stop] edges model_offset
+    set model_time [lock::settle_time $edges $lock::stop $lock::target_hz $period $lock::tolerance_ppm]
+    set transistor_time [expr {[dict get $figures lock_time_us] * 1e-6}]
+
+    foreach name {c1 r2 c2 r3 c3 reset_pulse prescaler_delay fb_delay} {
+        puts [format "%s = %.5g" $name [dict get $values $name]]
+    }
+    puts "first_toggle = [dict get $values first_toggle]"
+    puts [format "start_phase = %.4f" [dict get $values start_phase]]
+    puts [format "first_fb_offset_ns = %.4f" [expr {[dict get $start first_fb_offset] * 1e9}]]
+    puts [format "model_first_fb_offset_ns = %.4f" [expr {$model_offset * 1e9}]]
+    puts [format "lock_time_us = %.4f" [expr {$transistor_time * 1e6}]]
+    puts [format "model_lock_time_us = %.4f" [expr {$model_time * 1e6}]]
+    puts [format "lock_error_pct = %.2f" [expr {abs($model_time - $transistor_time) / $transistor_time * 100.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
