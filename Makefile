@@ -10,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter model layout lock lock-cold lock-reference tune-wiring test tcltest signoff plots clean
+.PHONY: all netlists counter model layout lock lock-cold lock-reference tune-wiring test tcltest signoff plots datasheet clean
 
 all: netlists lock
 
@@ -150,3 +150,9 @@ plots: netlists layout
 	tclsh scripts/plots.tcl tune build/plots/tune/spec/tune/tt/command.log build/plots/tune_tt.dat
 	tclsh scripts/plots.tcl lock build/signoff/hulver.sim.lock/spec/lock/tt/loop/loop.txt build/plots/lock_tt.dat
 	gnuplot -e "data='build/plots'" scripts/plots.gp
+
+# doc/datasheet.rst and its plots from a finished CI run in a clean clone,
+# whose own build/signoff holds the figures
+datasheet:
+	@test -n "$(RUN)" || { echo "usage: make datasheet RUN=/path/to/clone"; exit 1; }
+	tclsh scripts/datasheet.tcl $(RUN)
