@@ -897,11 +897,16 @@ proc datasheet::document {data} {
         are taken over every sample and typical is the mean of the tt samples. The limits are\
         those of the limits files, and whether a row is met is signoff's own judgement in the\
         run's spec/table.md. A stretch row gates nothing."] ""
-    lappend text [paragraph "The source says which netlist gave the figure. Extracted layout is the\
-        drawn core alone with its coil. Extracted core means that the bench simulates the\
-        extraction of vco_core with every other block as its schematic. A model figure comes from\
-        the loop's equations or its real-number model, and the counter's rows come from its RTL,\
-        its synthesised netlist or its routed layout."] ""
+    set drawn_configs [lmap name [dict keys [dict get $data configs]] {
+        expr {[dict get $data configs $name config kind] eq "analog" ? $name : [continue]}
+    }]
+    lappend text [paragraph "The source says which netlist gave the figure. Extracted layout marks\
+        the rows of the drawn block's own configuration ([join $drawn_configs {, }]), which\
+        signoff judges on the extraction, with the coil and the schematics of the blocks around\
+        it in the bench. Extracted core means that the bench of the whole IP simulates the\
+        extraction of [join [dict get $config drawn] {, }] with every other block as its\
+        schematic. A model figure comes from the loop's equations or its real-number model, and\
+        the counter's rows come from its RTL, its synthesised netlist or its routed layout."] ""
     set lines [list {Parameter Least Typical Greatest Unit Limit Status Source}]
     set open {}
     dict for {name entry} [dict get $data configs] {
