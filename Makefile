@@ -10,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter model layout lock lock-cold lock-reference tune-wiring test tcltest signoff plots datasheet clean
+.PHONY: all netlists counter model layout lock start-phase lock-cold lock-reference tune-wiring test tcltest signoff plots datasheet clean
 
 all: netlists lock
 
@@ -90,6 +90,13 @@ lock-cold: netlists layout
 # bench's own settings were checked against, outside CI
 lock-reference: netlists layout
 	signoff sim signoff/hulver.toml lock_reference --corner tt -j 1 --out build/signoff/lock_reference
+
+# the loop model's lock over the vco's phase at release, vpre's offset and the
+# spreads of Kvco, pump current and the passives at every corner, outside CI
+start-phase: netlists model layout
+	signoff sim signoff/hulver.toml start_phase --corner tt,slow,fast,fast_mos_slow_rc,slow_mos_fast_rc \
+	  -j 2 --out build/signoff/start_phase
+	tclsh scripts/model_records.tcl build/signoff/start_phase doc/start_phase.rst
 
 # the band plan's margin at the mixed corners with the wiring outside the
 # core 100 fF below and above its estimate, outside CI

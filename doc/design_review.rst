@@ -151,18 +151,26 @@ Findings after the first cut
      - The first fb edge is late on its ref edge by the release latency (start flip-flop,
        prescaler release, cml2cmos and the counter's flip-flop), which ref's path does not have.
      - serious
-     - The lock bench prints first_fb_offset_ns, the delay from the ref edge nearest the first fb
-       edge after start to that edge. The start-phase sweep with this latency and the replica of
-       the release path, if the sweep needs it, wait for the loop model.
-     - ``lock`` bench at every corner (first_fb_offset_ns); lock_start_phase is listed in
-       signoff/pending.
+     - The lock bench prints first_fb_offset_ns. The loop model takes start's delay, the vco edge
+       that first raises clk and the divider's delays from the transistors at each corner, and
+       ``make start-phase`` sweeps the vco's phase at release over one cycle with vpre 50 mV
+       either side (doc/start_phase.rst). The replica of the release path is not built: it is
+       the fix to take if the lock rows fail at the worst phase.
+     - ``lock`` bench at every corner at the worst phase (first_fb_offset_ns, start_phase);
+       ``start_phase`` bench outside CI.
    * - R12
      - The VCO's phase at release is unknown to the model, so the lock bench cannot be placed at
        the model's worst start phase and model_agreement can fail by chance.
      - serious
-     - Waits for the loop model: a pre-run to release with the same seed, ref shifted to the worst
-       phase within a stated guard.
-     - Listed in signoff/pending as lock_start_phase and model_agreement.
+     - The lock bench runs from en to just past the release with the same seed, reads the vco's
+       phase at start's crossing, and shifts ref alone so that the release falls 0.2 cycle inside
+       the end that the model finds worst: the first fb edge at its earliest where the vco starts
+       below 916 MHz, at its latest where it starts above. It prints the target and the achieved
+       phase and fails where they differ by more than 0.2 cycle. model_lock places its own
+       transistor run the same way and runs the model with its first fb edge within 10 ps of the
+       transistors'.
+     - ``lock`` bench at every corner (start_phase, start_phase_target); ``model_lock`` bench
+       (row model_agreement).
    * - R13
      - Six whole-loop runs of 27 CPU-minutes each do not fit 2 cores in CI's 120 minutes.
      - serious
@@ -183,8 +191,10 @@ Findings after the first cut
      - The band was picked at an ideal vdd - 0.6 V, while the bias holds vpre only within 50 mV.
      - serious
      - The band search drives vtune from the bias's own vpre in the same netlist and corner; vpre's
-       offset with mismatch is a row. Its place in the model's start sweep waits for the model.
-     - ``lock`` bench (vpre_v, band_pick); ``bias_mismatch`` bench (row vpre_offset).
+       offset with mismatch is a row. The model's start sweep moves the precharged voltages 50 mV
+       either side, the row's limit.
+     - ``lock`` bench (vpre_v, band_pick); ``bias_mismatch`` bench (row vpre_offset);
+       ``start_phase`` bench outside CI (doc/start_phase.rst).
    * - R16
      - At 1.32 V the lock point could leave 0.3 to 0.85 V.
      - minor

@@ -329,3 +329,50 @@ VCO start-up bench
    while vco_core was unbiased; it still failed without the bias and prescaler and passed without
    vco_core, so the floating tail node of an unbiased core is the likely cause. en now rises as an
    exponential edge (60 ps time constant) through 1 kohm.
+
+Loop model and logic
+--------------------
+
+The gated reference's edge at en
+   In the lock bench en rises while ref is high, so ref_gated rises with en. The transistor counter
+   does not count that edge, because its reset is released by the same en, and start rose at the
+   fifth reference edge after en (175.8 ns at tt). The first model counted it, as zero-delay RTL
+   does, and started one reference period early. The model now releases the counter's reset 10 ps
+   after the gate opens, and the logic bench checks start at the fifth edge with en rising both
+   while ref is low and while it is high.
+
+Parameter lines read as missing
+   Under Verilator, ``$sscanf`` returns -1 where the line ends before the format does, so a
+   scalar line read with the table rows' format was taken for an unreadable one. Each kind of
+   line is now read with its own format.
+
+Start voltages read from a rippling node
+   vtune carries the tank's ripple (0.56 to 0.63 V at tt before release), and the model first took
+   the precharged voltages at the instant of the reference edge. It now takes their mean over the
+   reference period before it, 0.5995 V against the 0.6065 V of the instant.
+
+The vco in the loop runs below its tuning curve
+   At tt the loop's vco ran 2.05 to 2.15 MHz below the tuning bench's curve at the same mean
+   vtune, all through the lock (model_lock run at tt, per reference period). About 1 MHz of it is
+   the lock run's 35 ps trapezoidal step against the tuning runs' 20 ps (a scratch run of the
+   loaded vco at vtune 0.6 V, 903.15 against 902.18 MHz), and the rest is the loop's loading of
+   the tank. The model keeps the tuning bench's curve, so its vco starts 2 MHz nearer the target
+   than the transistors'. Its first fb edge was then 125 ps earlier than theirs, and the model's
+   phase at release is now moved until its first fb edge lands within 10 ps of theirs (R12).
+   With the offset added to the curve in a scratch run, the model's lock time rose from 1.371 to
+   1.440 us against the transistors' 1.231 us, so the offset does not explain the difference. The
+   transistors also settle faster after their overshoot, which the model does not show.
+
+CI
+--
+
+CPU sampler ended by a quoted command line
+   The sampler that times CI's processes read each /proc command line as a Tcl list, so a command
+   whose arguments held quotes ended it with "list element in quotes followed by ..." and CI
+   failed without a CPU table. It now splits the command line at its NUL bytes, with a test of
+   such a line.
+
+Test scratch beside the sources
+   tcltest's makeDirectory works in the current folder unless a temporary folder is configured,
+   and a test folder named like a source folder removed that folder on cleanup. tests/all.tcl now
+   puts the tests' scratch under build/tcltest.

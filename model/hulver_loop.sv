@@ -40,10 +40,11 @@ module hulver_loop (
     real fb_delay = 300e-12;
     int  first_toggle = 2;
 
-    // start: filter voltages held by the precharge, and the vco's phase in
-    // cycles at the reference edge that raises start
+    // start: filter voltages held by the precharge, start's delay after its
+    // reference edge, and the vco's phase in cycles at start's crossing
     real vcp_start = 0.6;
     real vtune_start = 0.6;
+    real start_delay = 400e-12;
     real start_phase = 0.0;
 
     real step = 1e-12;
@@ -124,6 +125,7 @@ module hulver_loop (
                     "vcp_start": vcp_start = first;
                     "vtune_start": vtune_start = first;
                     "start_phase": start_phase = first;
+                    "start_delay": start_delay = first;
                     "step": step = first;
                     default: $fatal(1, "hulver_loop: %s: unknown parameter %s", path, name);
                 endcase
@@ -229,13 +231,17 @@ module hulver_loop (
         #1 clear = 1'b0;
     end
 
-    // prescaler: held while start is low. Counted from the reference edge
-    // that raises start, clk rises first on vco edge first_toggle and then
-    // toggles on every second edge, each a prescaler delay late.
+    // prescaler: held while start is low. Counted from start's crossing, a
+    // start delay after the reference edge, clk rises first on vco edge
+    // first_toggle and then toggles on every second edge, each a prescaler
+    // delay late.
     always @(posedge start) begin
-        vco_edges = 0;
-        phase = start_phase;
-        running = 1'b1;
+        #(start_delay * 1e12);
+        if (start) begin
+            vco_edges = 0;
+            phase = start_phase;
+            running = 1'b1;
+        end
     end
 
     always @(negedge start) begin

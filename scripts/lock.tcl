@@ -7,6 +7,17 @@ namespace eval lock {
     variable window {1.5e-6 2.0e-6}
     variable tolerance_ppm 200.0
     variable kick_until 150e-9
+    # ref's first rising edge and en, both at their half-way points; ref moves
+    # earlier by the shift that places the release, en stays put
+    variable ref_edge 1.5e-9
+    variable en_edge 1.6e-9
+    # the run from en to just past the release that reads the vco's phase there
+    variable pre_stop 185e-9
+    # The model finds the worst phase at release at one end of the vco's
+    # cycle (make start-phase, doc/start_phase.rst): the first fb edge at its
+    # earliest where the vco starts below 916 MHz and at its latest where it
+    # starts above. The release is placed this many cycles inside that end.
+    variable phase_guard 0.2
     # solver settings of the run, and of the reference run that they were
     # checked against (make lock-reference)
     variable solver {
@@ -60,6 +71,56 @@ proc lock::settle_time {edges stop target period tolerance_ppm} {
         set settled $first
     }
     return $settled
+}
+
+# the vco's phase in cycles at start's first rising crossing, from the vco's
+# last rising crossing before it; also that crossing's time and the cycle
+proc lock::release_phase {loop_rows edge_rows level} {
+    set vco [wave::crossings [wave::column $loop_rows 0] [wave::column $loop_rows 1] 0.0 rise]
+    set start [wave::crossings [wave::column $edge_rows 0] [wave::column $edge_rows 3] $level rise]
+    if {![llength $start]} {
+        error "lock: start never rises"
+    }
+    set start [lindex $start 0]
+    set index -1
+    foreach edge $vco {
+        if {$edge >= $start} break
+        incr index
+    }
+    if {$index < 0 || $index + 1 >= [llength $vco]} {
+        error "lock: no vco crossing either side of start"
+    }
+    set before [lindex $vco $index]
+    set cycle [expr {[lindex $vco [expr {$index + 1}]] - $before}]
+    return [list [expr {($start - $before) / $cycle}] $start $cycle $index $vco]
+}
+
+# mean vco frequency over the reference period before start's crossing
+proc lock::start_frequency {vco start period} {
+    set edges {}
+    foreach edge $vco {
+        if {$edge >= $start - $period && $edge <= $start} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 3} {
+        error "lock: fewer than three vco cycles before start"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# ref's shift that moves the release from phase to target: start follows its
+# reference edge, so an earlier ref lowers the phase
+proc lock::placement {phase target cycle} {
+    set cycles [expr {$phase - $target}]
+    set cycles [expr {$cycles - floor($cycles)}]
+    return [expr {$cycles * $cycle}]
+}
+
+# phase difference in cycles, wrapped into -0.5 to 0.5
+proc lock::phase_difference {achieved target} {
+    set difference [expr {$achieved - $target}]
+    return [expr {$difference - round($difference)}]
 }
 
 # delay from the ref edge nearest the first fb edge after start to that fb
@@ -191,10 +252,17 @@ proc lock::kick {seed sigma step until} {
     return $points
 }
 
-proc lock::deck {path band seed {mode run}} {
+proc lock::deck {path band seed {mode run} {stop {}} {shift 0.0}} {
     variable ref_hz
-    variable stop
     variable kick_until
+    variable ref_edge
+    variable en_edge
+    if {$stop eq ""} {
+        set stop $lock::stop
+    }
+    if {$shift < 0 || $shift >= $ref_edge} {
+        error "lock: a ref shift of $shift s is outside 0 to $ref_edge s"
+    }
     variable root
     variable solver
     set settings [dict get $solver [expr {$mode eq "reference" ? "reference" : "run"}]]
@@ -210,12 +278,14 @@ proc lock::deck {path band seed {mode run}} {
     puts $handle ".include [vco::setting SIGNOFF_NETLIST]"
     puts $handle ".include [file join $root build netlist hulver_pll.spice]"
     puts $handle [string map [list @PERIOD@ [format %.6g $period] @HIGH@ [format %.6g [expr {$period / 2 - 200e-12}]] \
-        @BAND1@ $band1 @BAND0@ $band0 @STOP@ $stop] {
+        @BAND1@ $band1 @BAND0@ $band0 @STOP@ $stop \
+        @REF@ [format %.6g [expr {$ref_edge - 100e-12 - $shift}]] \
+        @EN0@ [format %.6g [expr {$en_edge - 100e-12}]] @EN1@ [format %.6g [expr {$en_edge + 100e-12}]]] {
 vsupply vdd 0 {vdd}
 * ref from 50 ohm with 200 ps edges; en rises just after a ref edge
-vref ref_source 0 pulse(0 {vdd} 0.3n 200p 200p @HIGH@ @PERIOD@)
+vref ref_source 0 pulse(0 {vdd} @REF@ 200p 200p @HIGH@ @PERIOD@)
 rref ref_source ref 50
-ven en_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
+ven en_source 0 pwl(0 0 @EN0@ 0 @EN1@ {vdd})
 ren en_source en 50
 vband1 band1_source 0 @BAND1@
 rband1 band1_source band1 1k
@@ -252,14 +322,38 @@ xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     close $handle
 }
 
-# band search, then the deck of the run from enable in the picked band
+# band search at this corner
 proc lock::prepare {folder {mode run}} {
     file mkdir $folder
     lassign [vco::search lock_pick] band points
-    set deck [file join $folder run.sp]
+    return [dict create band $band vpre [dict get $points $band vtune] folder $folder mode $mode]
+}
+
+# a run from en to just past the release reads the vco's phase there; the
+# run itself has ref shifted so that the release falls at the target phase.
+# Both have the same seed, and the vco's crossings before the release do not
+# depend on ref.
+proc lock::place_release {prepared} {
+    variable pre_stop
+    variable phase_guard
+    set folder [dict get $prepared folder]
+    set band [dict get $prepared band]
+    set mode [dict get $prepared mode]
+    set pre [file join $folder pre]
+    file mkdir $pre
+    file delete [file join $pre loop.txt] [file join $pre edges.txt]
+    deck [file join $pre run.sp] $band [vco::seed] $mode $pre_stop
+    simulate [file join $pre run.sp]
+    set level [expr {[vco::setting SIGNOFF_VDD] / 2.0}]
+    lassign [release_phase [wave::read_table [file join $pre loop.txt] {lo vcp vtune idd}] \
+        [wave::read_table [file join $pre edges.txt] {fb ref start clk}] $level] phase start cycle index vco
+    set start_hz [start_frequency $vco $start [expr {1.0 / $lock::ref_hz}]]
+    set target [expr {$start_hz < $lock::target_hz ? 1.0 - $phase_guard : $phase_guard}]
+    set shift [placement $phase $target $cycle]
     file delete [file join $folder loop.txt] [file join $folder edges.txt]
-    lock::deck $deck $band [vco::seed] $mode
-    return [dict create band $band vpre [dict get $points $band vtune] deck $deck folder $folder]
+    deck [file join $folder run.sp] $band [vco::seed] $mode {} $shift
+    return [dict merge $prepared [dict create deck [file join $folder run.sp] target $target \
+        shift $shift pre_phase $phase start_hz $start_hz]]
 }
 
 proc lock::simulate {deck} {
@@ -302,18 +396,31 @@ proc lock::measure {folder} {
     set offset [first_fb_offset [wave::column $edges 0] [wave::column $edges 1] [wave::column $edges 2] \
         [wave::column $edges 3] [expr {[vco::setting SIGNOFF_VDD] / 2.0}]]
     dict set figures first_fb_offset_ns [format %.4f [expr {$offset * 1e9}]]
+    dict set figures start_phase [format %.4f [lindex [release_phase $rows $edges \
+        [expr {[vco::setting SIGNOFF_VDD] / 2.0}]] 0]]
     dict set figures spur_dbc [format %.2f [spur_dbc $times $lo $frequency $ref_hz $from $to]]
     return [list $figures $rows $edges]
 }
 
 proc lock::run {{mode run}} {
+    variable phase_guard
     set folder [file join [vco::setting SIGNOFF_DIR] loop]
-    set prepared [prepare $folder $mode]
+    set prepared [place_release [prepare $folder $mode]]
     puts "band_pick = [dict get $prepared band]"
     puts "vpre_v = [format %.4f [dict get $prepared vpre]]"
     simulate [dict get $prepared deck]
-    dict for {name value} [lindex [measure $folder] 0] {
+    set figures [lindex [measure $folder] 0]
+    dict for {name value} $figures {
         puts "$name = $value"
+    }
+    set target [dict get $prepared target]
+    puts "start_freq_mhz = [format %.3f [expr {[dict get $prepared start_hz] / 1e6}]]"
+    puts "start_phase_target = [format %.4f $target]"
+    puts "ref_shift_ns = [format %.4f [expr {[dict get $prepared shift] * 1e9}]]"
+    set miss [phase_difference [dict get $figures start_phase] $target]
+    if {abs($miss) > $phase_guard} {
+        error [format "lock: the release fell at phase %.3f, %.3f cycles from the target %.3f" \
+            [dict get $figures start_phase] $miss $target]
     }
 }
 

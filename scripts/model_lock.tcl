@@ -7,6 +7,13 @@ namespace eval model {
     variable ac_hz 1e6
     variable tune_step 0.1
     variable pi 3.14159265358979323846
+    variable offset_guard 10e-12
+    # records outside CI: phases at release, vpre's offset at its limit, and
+    # the spreads of Kvco, pump current and the passives
+    variable phase_steps 20
+    variable vpre_offsets {-0.05 0.0 0.05}
+    variable spreads {kvco {0.85 1.15} icp {0.9 1.1} resistors {0.9 1.1} capacitors {0.9 1.1}}
+    variable sweep_stop 225e-9
 }
 
 proc model::header {handle title} {
@@ -216,26 +223,23 @@ proc model::before {values time} {
     return [list [lindex $values $found] $found]
 }
 
-# what the transistor run says of the start: the reference edge that raised
-# start, the vco's phase there, the vco edge that first raised clk, the
-# prescaler and fb delays and the filter voltages at that edge
+# what a transistor run says of the start: start's delay after the reference
+# edge that raised it, the vco's phase at start's crossing, the vco edge that
+# first raised clk, the prescaler and fb delays, and the filter voltages over
+# the reference period before that edge, where the precharge holds them under
+# the vco's ripple
 proc model::start_figures {loop_rows edge_rows vdd} {
-    set times [wave::column $loop_rows 0]
-    set vco [wave::crossings $times [wave::column $loop_rows 1] 0.0 rise]
-    set edge_times [wave::column $edge_rows 0]
     set level [expr {$vdd / 2.0}]
+    lassign [lock::release_phase $loop_rows $edge_rows $level] phase start cycle vco_index vco
+    set edge_times [wave::column $edge_rows 0]
     set fb [wave::crossings $edge_times [wave::column $edge_rows 1] $level rise]
     set ref [wave::crossings $edge_times [wave::column $edge_rows 2] $level rise]
-    set start [wave::crossings $edge_times [wave::column $edge_rows 3] $level rise]
     set clk [wave::crossings $edge_times [wave::column $edge_rows 4] $level rise]
-    if {![llength $start]} {
-        error "model: start never rises"
-    }
-    set start [lindex $start 0]
     lassign [before $ref $start] ref_start ref_index
-    lassign [before $vco $ref_start] vco_before vco_index
-    set period [expr {[lindex $vco [expr {$vco_index + 1}]] - $vco_before}]
-    set phase [expr {($ref_start - $vco_before) / $period}]
+    if {$ref_index < 1 || $ref_index + 1 >= [llength $ref]} {
+        error "model: no reference period either side of start"
+    }
+    set period_ref [expr {$ref_start - [lindex $ref [expr {$ref_index - 1}]]}]
 
     set clk_after {}
     foreach edge $clk {
@@ -258,28 +262,16 @@ proc model::start_figures {loop_rows edge_rows vdd} {
     if {$first_fb eq ""} {
         error "model: no fb edge after start"
     }
-    return [dict create ref_start $ref_start ref_index $ref_index start_phase $phase \
+    set times [wave::column $loop_rows 0]
+    set from [expr {$ref_start - $period_ref}]
+    return [dict create ref_start $ref_start ref_index $ref_index \
+        start_delay [expr {$start - $ref_start}] start_phase $phase \
         first_toggle [expr {$first_index - $vco_index}] \
         prescaler_delay [expr {$first_clk - $vco_first}] \
         fb_delay [expr {$first_fb - [lindex $clk_after 7]}] \
         first_fb_offset [expr {$first_fb - [lindex $ref [expr {$ref_index + 1}]]}] \
-        vcp_start [interpolate $times [wave::column $loop_rows 2] $ref_start] \
-        vtune_start [interpolate $times [wave::column $loop_rows 3] $ref_start]]
-}
-
-proc model::interpolate {times values time} {
-    set previous_time {}
-    foreach t $times v $values {
-        if {$t >= $time} {
-            if {$previous_time eq ""} {
-                return $v
-            }
-            return [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous_value $v
-    }
-    error "model: $time s is past the run"
+        vcp_start [lock::mean $times [wave::column $loop_rows 2] $from $ref_start] \
+        vtune_start [lock::mean $times [wave::column $loop_rows 3] $from $ref_start]]
 }
 
 proc model::write_parameters {path values pump tune} {
@@ -358,78 +350,245 @@ proc model::read_times {path} {
     return $times
 }
 
-proc model::run {} {
-    set vdd [vco::setting SIGNOFF_VDD]
-    set here [vco::setting SIGNOFF_DIR]
+# phase at release later by a fraction of a cycle: the vco edge that raises
+# clk first is then counted one later for each wrap below zero
+proc model::shift_phase {phase toggle cycles} {
+    set phase [expr {$phase - $cycles}]
+    while {$phase < 0} {
+        set phase [expr {$phase + 1.0}]
+        incr toggle
+    }
+    while {$phase >= 1.0} {
+        set phase [expr {$phase - 1.0}]
+        incr toggle -1
+    }
+    if {$toggle < 1} {
+        error "model: no vco edge left before the first clk edge"
+    }
+    return [list $phase $toggle]
+}
 
-    # band search and the transistor run's deck
-    set prepared [lock::prepare [file join $here loop]]
-    set band [dict get $prepared band]
-    set vpre [dict get $prepared vpre]
-    puts "band_pick = $band"
-
-    # blocks beside the transistor run
-    set decks [list [dict get $prepared deck]]
-    foreach name {pump filter pfd} {
+# decks of the blocks that the model's parameters come from, in the picked
+# band; returns the decks and the tuning levels
+proc model::block_decks {here band vpre vdd} {
+    set decks {}
+    foreach name {pump filter pfd tune} {
         set folder [file join $here model_$name]
         file mkdir $folder
         file delete -force {*}[glob -nocomplain -directory $folder *]
         lappend decks [file join $folder run.sp]
     }
-    lassign [lrange $decks 1 end] pump filter pfd
+    lassign $decks pump filter pfd tune
     pump_deck $pump $vdd
     filter_deck $filter $band $vpre
     pfd_deck $pfd
-    set tune_folder [file join $here model_tune]
-    file mkdir $tune_folder
-    file delete -force {*}[glob -nocomplain -directory $tune_folder *]
     set levels [tune_levels $vdd]
-    set tune_stop [vco::deck [file join $tune_folder run.sp] $band $levels]
-    lappend decks [file join $tune_folder run.sp]
-    vco::run_decks $decks
+    vco::deck $tune $band $levels
+    return [list $decks $levels]
+}
 
-    # transistor figures
-    lassign [lock::measure [dict get $prepared folder]] figures loop_rows edge_rows
-    set start [start_figures $loop_rows $edge_rows $vdd]
-
-    # model parameters
+# parameters from the block runs and the transistors' start, written to a file
+proc model::parameters {here levels start} {
     set values [filter_values [file join $here model_filter run.log]]
     dict set values reset_pulse [dict get [loop::figures [file join $here model_pfd run.log] reset_pulse] reset_pulse]
-    foreach name {prescaler_delay fb_delay first_toggle vcp_start vtune_start start_phase} {
+    foreach name {prescaler_delay fb_delay first_toggle vcp_start vtune_start start_delay start_phase} {
         dict set values $name [dict get $start $name]
     }
-    set rows [wave::read_table [file join $tune_folder tank.txt] {vd vtune}]
-    if {[lindex $rows end 0] < $tune_stop * 0.999} {
+    set rows [wave::read_table [file join $here model_tune tank.txt] {vd vtune}]
+    set stop [expr {80e-9 + 30e-9 * [llength $levels]}]
+    if {[lindex $rows end 0] < $stop * 0.999} {
         error "model: the tuning run stopped at [lindex $rows end 0] s"
     }
     set tune {}
     foreach point [vco::settle $rows 80e-9 30e-9 [llength $levels]] {
         lappend tune [list [dict get $point vtune] [dict get $point frequency]]
     }
-    set parameters [file join $here model_parameters.txt]
-    write_parameters $parameters $values [pump_table [file join $here model_pump]] $tune
+    return [dict create values $values pump [pump_table [file join $here model_pump]] tune $tune]
+}
 
-    # the model with ref's edges on the transistors' own
+proc model::write {path model} {
+    write_parameters $path [dict get $model values] [dict get $model pump] [dict get $model tune]
+    return $path
+}
+
+# the model with ref's edges on the transistors' own: its lock time from en,
+# its first fb edge's offset and its mean frequency over the lock window
+proc model::settle {here path start} {
     set period [expr {1.0 / $lock::ref_hz}]
     set ref_first [expr {[dict get $start ref_start] - [dict get $start ref_index] * $period}]
-    lassign [simulate $here $parameters $ref_first $lock::stop] edges model_offset
-    set model_time [lock::settle_time $edges $lock::stop $lock::target_hz $period $lock::tolerance_ppm]
+    lassign [simulate $here $path $ref_first $lock::stop] edges offset
+    lassign $lock::window from to
+    set window {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} {
+            lappend window $edge
+        }
+    }
+    if {[llength $window] < 3} {
+        error "model: no vco edges in the lock window"
+    }
+    set frequency [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
+    return [dict create lock_time [lock::settle_time $edges $lock::stop $lock::target_hz $period \
+        $lock::tolerance_ppm] offset $offset cycle [expr {[lindex $edges 1] - [lindex $edges 0]}] \
+        error_ppm [lock::error_ppm $frequency $lock::target_hz]]
+}
+
+proc model::run {} {
+    variable offset_guard
+    set vdd [vco::setting SIGNOFF_VDD]
+    set here [vco::setting SIGNOFF_DIR]
+
+    # band search, the release placed as the lock bench places it, then the
+    # transistor run beside the blocks
+    set prepared [lock::place_release [lock::prepare [file join $here loop]]]
+    set band [dict get $prepared band]
+    puts "band_pick = $band"
+    lassign [block_decks $here $band [dict get $prepared vpre] $vdd] decks levels
+    vco::run_decks [linsert $decks 0 [dict get $prepared deck]]
+
+    lassign [lock::measure [dict get $prepared folder]] figures loop_rows edge_rows
+    set start [start_figures $loop_rows $edge_rows $vdd]
+    set model [parameters $here $levels $start]
+    set path [file join $here model_parameters.txt]
+
+    # the model's phase at release moved so that its first fb edge has the
+    # transistors' offset
+    set result [settle $here [write $path $model] $start]
+    set target [dict get $start first_fb_offset]
+    lassign [shift_phase [dict get $model values start_phase] [dict get $model values first_toggle] \
+        [expr {($target - [dict get $result offset]) / [dict get $result cycle]}]] phase toggle
+    dict set model values start_phase $phase
+    dict set model values first_toggle $toggle
+    set result [settle $here [write $path $model] $start]
+    if {abs([dict get $result offset] - $target) > $offset_guard} {
+        error [format "model: the first fb edge is %.1f ps from the transistors' own" \
+            [expr {([dict get $result offset] - $target) * 1e12}]]
+    }
+    set model_time [dict get $result lock_time]
     set transistor_time [expr {[dict get $figures lock_time_us] * 1e-6}]
 
-    foreach name {c1 r2 c2 r3 c3 reset_pulse prescaler_delay fb_delay} {
+    set values [dict get $model values]
+    foreach name {c1 r2 c2 r3 c3 reset_pulse start_delay prescaler_delay fb_delay} {
         puts [format "%s = %.5g" $name [dict get $values $name]]
     }
     puts "first_toggle = [dict get $values first_toggle]"
-    puts [format "start_phase = %.4f" [dict get $values start_phase]]
-    puts [format "first_fb_offset_ns = %.4f" [expr {[dict get $start first_fb_offset] * 1e9}]]
-    puts [format "model_first_fb_offset_ns = %.4f" [expr {$model_offset * 1e9}]]
+    puts [format "start_phase = %.4f" [dict get $figures start_phase]]
+    puts [format "model_start_phase = %.4f" [dict get $values start_phase]]
+    puts [format "first_fb_offset_ns = %.4f" [expr {$target * 1e9}]]
+    puts [format "model_first_fb_offset_ns = %.4f" [expr {[dict get $result offset] * 1e9}]]
     puts [format "lock_time_us = %.4f" [expr {$transistor_time * 1e6}]]
     puts [format "model_lock_time_us = %.4f" [expr {$model_time * 1e6}]]
     puts [format "lock_error_pct = %.2f" [expr {abs($model_time - $transistor_time) / $transistor_time * 100.0}]]
 }
 
+# A copy of the model's values with the tuning curve's slope about vpre, the
+# pump currents and the passives scaled.
+proc model::spread {model vpre kvco icp resistors capacitors} {
+    set tune {}
+    set centre {}
+    foreach row [dict get $model tune] {
+        lassign $row volts hertz
+        if {$centre eq "" || abs($volts - $vpre) < abs([lindex $centre 0] - $vpre)} {
+            set centre $row
+        }
+    }
+    lassign $centre volts_centre hertz_centre
+    foreach row [dict get $model tune] {
+        lassign $row volts hertz
+        lappend tune [list $volts [expr {$hertz_centre + $kvco * ($hertz - $hertz_centre)}]]
+    }
+    set pump {}
+    foreach row [dict get $model pump] {
+        lassign $row volts up down
+        lappend pump [list $volts [expr {$icp * $up}] [expr {$icp * $down}]]
+    }
+    set values [dict get $model values]
+    foreach name {r2 r3} {
+        dict set values $name [expr {$resistors * [dict get $values $name]}]
+    }
+    foreach name {c1 c2 c3} {
+        dict set values $name [expr {$capacitors * [dict get $values $name]}]
+    }
+    return [dict create values $values pump $pump tune $tune]
+}
+
+# Records outside CI: the model's lock over the vco's phase at release, with
+# vpre off by its limit either way, and over the spreads of Kvco, pump
+# current and the passives at the worst phase. The transistor run goes from
+# en to just past the first fb edge, for the start's figures.
+proc model::sweep {} {
+    variable phase_steps
+    variable vpre_offsets
+    variable spreads
+    set vdd [vco::setting SIGNOFF_VDD]
+    set here [vco::setting SIGNOFF_DIR]
+    set prepared [lock::prepare [file join $here loop]]
+    set band [dict get $prepared band]
+    set folder [dict get $prepared folder]
+    file delete [file join $folder loop.txt] [file join $folder edges.txt]
+    lock::deck [file join $folder run.sp] $band [vco::seed] run $model::sweep_stop
+    lassign [block_decks $here $band [dict get $prepared vpre] $vdd] decks levels
+    vco::run_decks [linsert $decks 0 [file join $folder run.sp]]
+    set start [start_figures [wave::read_table [file join $folder loop.txt] {lo vcp vtune idd}] \
+        [wave::read_table [file join $folder edges.txt] {fb ref start clk}] $vdd]
+    set model [parameters $here $levels $start]
+    set path [file join $here model_parameters.txt]
+    puts "band_pick = $band"
+    puts [format "start_delay_ns = %.4f" [expr {[dict get $start start_delay] * 1e9}]]
+    puts [format "first_fb_offset_ns = %.4f" [expr {[dict get $start first_fb_offset] * 1e9}]]
+
+    set worst {}
+    foreach offset $vpre_offsets {
+        for {set step 0} {$step < $phase_steps} {incr step} {
+            set phase [expr {($step + 0.5) / $phase_steps}]
+            set trial $model
+            dict set trial values start_phase $phase
+            foreach name {vcp_start vtune_start} {
+                dict set trial values $name [expr {[dict get $model values $name] + $offset}]
+            }
+            set result [settle $here [write $path $trial] $start]
+            puts [format "phase %.3f vpre_offset %+.3f lock_time_us %.4f error_ppm %.1f first_fb_offset_ns %.4f" \
+                $phase $offset [expr {[dict get $result lock_time] * 1e6}] [dict get $result error_ppm] \
+                [expr {[dict get $result offset] * 1e9}]]
+            if {$worst eq "" || [dict get $result lock_time] > [lindex $worst 2]} {
+                set worst [list $phase $offset [dict get $result lock_time]]
+            }
+        }
+    }
+    lassign $worst phase offset time
+    puts [format "worst_phase = %.3f" $phase]
+    puts [format "worst_vpre_offset = %+.3f" $offset]
+    puts [format "worst_lock_time_us = %.4f" [expr {$time * 1e6}]]
+
+    set worst_spread 0.0
+    foreach kvco [dict get $spreads kvco] {
+        foreach icp [dict get $spreads icp] {
+            foreach resistors [dict get $spreads resistors] {
+                foreach capacitors [dict get $spreads capacitors] {
+                    set trial [spread $model [dict get $prepared vpre] $kvco $icp $resistors $capacitors]
+                    dict set trial values start_phase $phase
+                    foreach name {vcp_start vtune_start} {
+                        dict set trial values $name [expr {[dict get $model values $name] + $offset}]
+                    }
+                    set result [settle $here [write $path $trial] $start]
+                    puts [format "spread kvco %.2f icp %.2f resistors %.2f capacitors %.2f lock_time_us %.4f error_ppm %.1f" \
+                        $kvco $icp $resistors $capacitors [expr {[dict get $result lock_time] * 1e6}] \
+                        [dict get $result error_ppm]]
+                    set worst_spread [expr {max($worst_spread, [dict get $result lock_time])}]
+                }
+            }
+        }
+    }
+    puts [format "worst_spread_lock_time_us = %.4f" [expr {$worst_spread * 1e6}]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {model::run} message]} {
+    set mode [expr {[llength $argv] ? [lindex $argv 0] : "run"}]
+    if {$mode ni {run sweep}} {
+        puts stderr "model: unknown mode '$mode'"
+        exit 1
+    }
+    if {[catch {model::$mode} message]} {
         puts stderr $message
         exit 1
     }

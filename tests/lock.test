@@ -166,4 +166,30 @@ test lock-15 {kick times rise strictly up to the silent end} -body {
     list $rising [llength $times] [lrange $points end-1 end]
 } -result {1 1501 {1.5e-07 0}}
 
+test lock-16 {ref shift that places the release, both sides of the target} -body {
+    list [format %.1f [expr {[lock::placement 0.6 0.1 1e-9] * 1e12}]] \
+        [format %.1f [expr {[lock::placement 0.1 0.6 1e-9] * 1e12}]]
+} -result {500.0 500.0}
+
+test lock-17 {ref shift that places the release, unequal distances} -body {
+    list [format %.1f [expr {[lock::placement 0.7 0.1 1e-9] * 1e12}]] \
+        [format %.1f [expr {[lock::placement 0.1 0.7 1e-9] * 1e12}]]
+} -result {600.0 400.0}
+
+test lock-18 {phase difference wrapped into half a cycle either way} -body {
+    lmap pair {{0.95 0.05} {0.05 0.95} {0.3 0.1}} {format %.2f [lock::phase_difference {*}$pair]}
+} -result {-0.10 0.10 0.20}
+
+test lock-19 {vco frequency over the reference period before start} -body {
+    set edges {}
+    for {set i 0} {$i < 200} {incr i} {
+        lappend edges [expr {$i / 900e6}]
+    }
+    format %.3f [expr {[lock::start_frequency $edges 150e-9 [expr {1 / 28.625e6}]] / 1e6}]
+} -result 900.000
+
+test lock-20 {too few vco cycles before start fails} -body {
+    lock::start_frequency {1e-9 2e-9} 150e-9 [expr {1 / 28.625e6}]
+} -returnCodes error -match glob -result {*fewer than three*}
+
 cleanupTests

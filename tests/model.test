@@ -17,7 +17,8 @@ proc edges_at {t rises falls} {
     return [expr {1.2 * $value}]
 }
 
-# a 1 GHz vco, ref raising start at 10.25 ns, clk from the vco edge at 12 ns
+# a 1 GHz vco, ref raising start at 10.25 ns and start crossing at 10.6 ns,
+# clk from the vco edge at 12 ns
 # 0.3 ns late and fb 0.2 ns after the eighth clk edge
 proc start_case {} {
     set loop_rows {}
@@ -66,11 +67,12 @@ test model-5 {start figures of a known run} -body {
     lassign [start_case] loop_rows edge_rows
     set start [model::start_figures $loop_rows $edge_rows 1.2]
     list [format %.3f [dict get $start start_phase]] [dict get $start first_toggle] \
+        [format %.1f [expr {[dict get $start start_delay] * 1e12}]] \
         [format %.1f [expr {[dict get $start prescaler_delay] * 1e12}]] \
         [format %.1f [expr {[dict get $start fb_delay] * 1e12}]] \
         [format %.1f [expr {[dict get $start first_fb_offset] * 1e12}]] \
         [format %.4f [dict get $start vcp_start]] [format %.2f [dict get $start vtune_start]]
-} -result {0.250 2 300.0 200.0 250.0 0.1025 0.60}
+} -result {0.600 2 350.0 300.0 200.0 250.0 0.0525 0.60}
 
 test model-6 {a run where start never rises fails} -body {
     lassign [start_case] loop_rows edge_rows
@@ -87,6 +89,16 @@ test model-7 {times that do not rise, or are not numbers, fail} -body {
     set path [makeFile "1e-9\nnan" garbled.txt $work]
     list $first [catch {model::read_times $path}] $message
 } -match glob -result {1 1 *does not rise*}
+
+test model-10 {the phase at release moved later and earlier, across a wrap} -body {
+    lmap pair [list [model::shift_phase 0.4 3 0.1] [model::shift_phase 0.1 3 0.3] [model::shift_phase 0.9 3 -0.3]] {
+        list [format %.3f [lindex $pair 0]] [lindex $pair 1]
+    }
+} -result {{0.300 3} {0.800 4} {0.200 2}}
+
+test model-11 {no vco edge left before the first clk edge fails} -body {
+    model::shift_phase 0.9 1 -0.3
+} -returnCodes error -match glob -result {*no vco edge left*}
 
 test model-8 {the vco free-running on its tuning curve} -body {
     set path [parameters [file join $work free.txt] {
