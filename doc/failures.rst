@@ -363,6 +363,16 @@ The vco in the loop runs below its tuning curve
    1.440 us against the transistors' 1.231 us, so the offset does not explain the difference. The
    transistors also settle faster after their overshoot, which the model does not show.
 
+The loop's margin without the pump on the filter
+   The loop bench took the filter's impedance from an .ac run of the filter and the vco's tuning
+   input alone, so the pump's own load on vcp was left out: its output switches and the buffer's
+   input filter (7.5 kohm and a 1.4 pF cap_cmim). Measured at 1 MHz with the idle pump in place,
+   C1 is 1.99 pF at tt against the 0.72 pF of the filter's own capacitor and wiring. The bench now
+   takes C1, R2, C2, R3 and C3 from that run, as the loop model does, and the margin from the
+   filter's state equations with the pump's and the vco's gains and the sampling delay. The margin
+   fell from 56.25 to 51.92 degrees at tt and from 53.51 to 47.73 at fast (``signoff sim
+   signoff/hulver.toml loop --corner tt,fast``).
+
 CI
 --
 

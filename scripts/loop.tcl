@@ -1,28 +1,58 @@
 source [file join [file dirname [file normalize [info script]]] vco.tcl]
 
 namespace eval loop {
-    namespace export read_impedance open_loop margin kvco figures
+    namespace export impedance frequencies open_loop margin kvco figures elements
     variable ratio 32
     variable ref_hz 28.625e6
     variable plan_icp 0.5e-3
     variable plan_kvco 150e6
     variable pi 3.14159265358979323846
+    variable ac_hz 1e6
 }
 
-# .ac table of v(vtune) for 1 A into vcp: frequency, real and imaginary parts
-proc loop::read_impedance {path} {
-    set rows [wave::read_table $path {real imaginary}]
-    set table {}
-    set previous 0.0
-    foreach row $rows {
-        lassign $row frequency real imaginary
-        if {$frequency <= $previous} {
-            error "loop: $path: frequency $frequency does not rise"
+# transimpedance from pump current into vcp to vtune, from the filter's state
+# equations: C1 at vcp, R2 to C2 at vc2, R3 to C3 at vtune; one row of
+# frequency, real and imaginary parts for each frequency
+proc loop::impedance {elements frequencies} {
+    variable pi
+    foreach name {c1 r2 c2 r3 c3} {
+        if {![dict exists $elements $name] || ![string is double -strict [dict get $elements $name]]
+                || [dict get $elements $name] < 0} {
+            error "loop: no value for the filter's $name"
         }
-        set previous $frequency
-        lappend table [list $frequency $real $imaginary]
+        set $name [dict get $elements $name]
+    }
+    set table {}
+    foreach frequency $frequencies {
+        set omega [expr {2.0 * $pi * $frequency}]
+        # admittance at vcp: j w C1 + 1 / (R2 + 1 / (j w C2)) + j w C3 / (1 + j w R3 C3)
+        set real2 [expr {$omega * $omega * $c2 * $c2 * $r2 / (1.0 + pow($omega * $r2 * $c2, 2))}]
+        set imaginary2 [expr {$omega * $c2 / (1.0 + pow($omega * $r2 * $c2, 2))}]
+        set real3 [expr {$omega * $omega * $c3 * $c3 * $r3 / (1.0 + pow($omega * $r3 * $c3, 2))}]
+        set imaginary3 [expr {$omega * $c3 / (1.0 + pow($omega * $r3 * $c3, 2))}]
+        set real [expr {$real2 + $real3}]
+        set imaginary [expr {$omega * $c1 + $imaginary2 + $imaginary3}]
+        # vtune is vcp divided down by 1 + j w R3 C3
+        set divider_real 1.0
+        set divider_imaginary [expr {$omega * $r3 * $c3}]
+        set denominator_real [expr {$real * $divider_real - $imaginary * $divider_imaginary}]
+        set denominator_imaginary [expr {$real * $divider_imaginary + $imaginary * $divider_real}]
+        set norm [expr {$denominator_real ** 2 + $denominator_imaginary ** 2}]
+        if {$norm <= 0} {
+            error "loop: the filter has no admittance at $frequency Hz"
+        }
+        lappend table [list $frequency [expr {$denominator_real / $norm}] [expr {-$denominator_imaginary / $norm}]]
     }
     return $table
+}
+
+proc loop::frequencies {low high per_decade} {
+    set count [expr {round(log10($high / $low) * $per_decade)}]
+    set frequencies {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend frequencies [expr {$low * pow(10.0, $i / double($per_decade))}]
+    }
+    return $frequencies
 }
 
 # magnitude and unwrapped phase in degrees of Icp Kvco Z / (N s) with the
@@ -177,39 +207,86 @@ meas tran dn_a avg i(vforce) from=360n to=400n
     close $handle
 }
 
-# 1 A into vcp with the vco's own tuning input on vtune, in the picked band.
-# vcp is held at vpre through 1 Gohm, far above the filter's impedance.
-proc loop::filter_deck {path band vpre} {
+# filter elements at one frequency: vcp, vc2 and vtune are each held by a
+# source, and one at a time carries 1 V of ac. The pump is idle on vcp and
+# the vco of the picked band loads vtune.
+proc loop::element_deck {path band vpre} {
+    variable ac_hz
     set band1 [expr {$band >> 1 ? "{vdd}" : 0}]
     set band0 [expr {$band & 1 ? "{vdd}" : 0}]
     set handle [open $path w]
-    header $handle "loop filter impedance into vtune, band $band"
+    header $handle "loop filter elements, band $band"
     puts $handle [string map [list @BAND1@ $band1 @BAND0@ $band0 @VPRE@ $vpre] {
+.param on_vcp = 1
+.param on_vc2 = 0
+.param on_vtune = 0
 ven en_source 0 {vdd}
 ren en_source en 1k
+vstart start_source 0 {vdd}
+rstart start_source start 1k
 vband1 band1_source 0 @BAND1@
 rband1 band1_source band1 1k
 vband0 band0_source 0 @BAND0@
 rband0 band0_source band0 1k
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
 
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
+xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
+xfilter vcp vc2 vtune 0 loop_filter
 xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
 xcoil tank_p tank_n vdd coil
-xfilter vcp vc2 vtune 0 loop_filter
-vhold hold 0 @VPRE@
-rhold hold vcp 1e9
-iinject 0 vcp dc 0 ac 1
+vhold_vcp vcp 0 dc @VPRE@ ac {on_vcp}
+vhold_vc2 vc2 0 dc @VPRE@ ac {on_vc2}
+vhold_vtune vtune 0 dc @VPRE@ ac {on_vtune}
 }]
-    puts $handle [mirror_loads {idiv iconv icp iamp}]
-    puts $handle {
+    puts $handle [loop::mirror_loads {idiv iconv}]
+    set sweep [format "ac lin 1 %g %g" $ac_hz $ac_hz]
+    puts $handle [string map [list @SWEEP@ $sweep] {
 .control
-ac dec 50 10k 100meg
-let real_part = real(v(vtune))
-let imaginary_part = imag(v(vtune))
-wrdata impedance.txt real_part imaginary_part
+@SWEEP@
+let vcp_im = imag(i(vhold_vcp))
+let vc2_re = real(i(vhold_vc2))
+let vtune_re = real(i(vhold_vtune))
+echo "vcp_im = $&vcp_im"
+echo "vc2_re = $&vc2_re"
+echo "vtune_re = $&vtune_re"
+alterparam on_vcp = 0
+alterparam on_vc2 = 1
+reset
+@SWEEP@
+let c2_im = imag(i(vhold_vc2))
+echo "c2_im = $&c2_im"
+alterparam on_vc2 = 0
+alterparam on_vtune = 1
+reset
+@SWEEP@
+let c3_im = imag(i(vhold_vtune))
+echo "c3_im = $&c3_im"
 .endc
-.end}
+.end}]
     close $handle
+}
+
+# element values from the source currents of the filter deck. Each current
+# is the admittance seen from its node, and its sign only says which way it
+# flows, so magnitudes are taken.
+proc loop::elements {log} {
+    variable ac_hz
+    variable pi
+    set currents [figures $log {vcp_im vc2_re vtune_re c2_im c3_im}]
+    set omega [expr {2.0 * $pi * $ac_hz}]
+    set values {}
+    foreach {name current kind} {c1 vcp_im c r2 vc2_re r r3 vtune_re r c2 c2_im c c3 c3_im c} {
+        set amps [expr {abs([dict get $currents $current])}]
+        if {$amps <= 0} {
+            error "loop: no current for $name in $log"
+        }
+        dict set values $name [expr {$kind eq "c" ? $amps / $omega : 1.0 / $amps}]
+    }
+    return $values
 }
 
 proc loop::run {} {
@@ -241,7 +318,7 @@ proc loop::run {} {
     }
     lassign $decks pump filter
     pump_deck $pump $vpre
-    filter_deck $filter $band $vpre
+    element_deck $filter $band $vpre
     vco::run_decks $decks
 
     set currents [figures [file join [file dirname $pump] run.log] {idle_a up_a dn_a}]
@@ -251,8 +328,8 @@ proc loop::run {} {
         error "loop: pump currents up $up A and down $down A"
     }
     set icp [expr {($up + $down) / 2.0}]
-    set table [read_impedance [file join [file dirname $filter] impedance.txt]]
-    lassign [margin $table $icp $kvco] fc phase_margin
+    set elements [elements [file join [file dirname $filter] run.log]]
+    lassign [margin [impedance $elements [frequencies 1e4 1e8 50]] $icp $kvco] fc phase_margin
 
     puts "band_pick = $band"
     puts [format "f_vpre_mhz = %.3f" [expr {[dict get $at_vpre $band] / 1e6}]]
@@ -261,6 +338,9 @@ proc loop::run {} {
     puts [format "icp_dn_ua = %.2f" [expr {$down * 1e6}]]
     puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
     puts [format "gain_ratio = %.4f" [expr {$icp * $kvco / ($plan_icp * $plan_kvco)}]]
+    foreach name {c1 r2 c2 r3 c3} {
+        puts [format "%s = %.5g" $name [dict get $elements $name]]
+    }
     puts [format "fc_mhz = %.4f" [expr {$fc / 1e6}]]
     puts [format "phase_margin_deg = %.2f" $phase_margin]
 }

@@ -4,9 +4,7 @@ source [file join [file dirname [file normalize [info script]]] loop.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable binary [file join $root build model model_run]
-    variable ac_hz 1e6
     variable tune_step 0.1
-    variable pi 3.14159265358979323846
     variable offset_guard 10e-12
     # records outside CI: phases at release, vpre's offset at its limit, and
     # the spreads of Kvco, pump current and the passives
@@ -86,88 +84,6 @@ proc model::pump_table {folder} {
         lappend table [list $volts [expr {[lindex $u 1] - $idle_amps}] [expr {$idle_amps - [lindex $d 1]}]]
     }
     return $table
-}
-
-# filter elements at one frequency: vcp, vc2 and vtune are each held by a
-# source, and one at a time carries 1 V of ac. The pump is idle on vcp and
-# the vco of the picked band loads vtune.
-proc model::filter_deck {path band vpre} {
-    variable ac_hz
-    set band1 [expr {$band >> 1 ? "{vdd}" : 0}]
-    set band0 [expr {$band & 1 ? "{vdd}" : 0}]
-    set handle [open $path w]
-    header $handle "loop filter elements, band $band"
-    puts $handle [string map [list @BAND1@ $band1 @BAND0@ $band0 @VPRE@ $vpre] {
-.param on_vcp = 1
-.param on_vc2 = 0
-.param on_vtune = 0
-ven en_source 0 {vdd}
-ren en_source en 1k
-vstart start_source 0 {vdd}
-rstart start_source start 1k
-vband1 band1_source 0 @BAND1@
-rband1 band1_source band1 1k
-vband0 band0_source 0 @BAND0@
-rband0 band0_source band0 1k
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-
-xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
-xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
-xfilter vcp vc2 vtune 0 loop_filter
-xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
-xcoil tank_p tank_n vdd coil
-vhold_vcp vcp 0 dc @VPRE@ ac {on_vcp}
-vhold_vc2 vc2 0 dc @VPRE@ ac {on_vc2}
-vhold_vtune vtune 0 dc @VPRE@ ac {on_vtune}
-}]
-    puts $handle [loop::mirror_loads {idiv iconv}]
-    set sweep [format "ac lin 1 %g %g" $ac_hz $ac_hz]
-    puts $handle [string map [list @SWEEP@ $sweep] {
-.control
-@SWEEP@
-let vcp_im = imag(i(vhold_vcp))
-let vc2_re = real(i(vhold_vc2))
-let vtune_re = real(i(vhold_vtune))
-echo "vcp_im = $&vcp_im"
-echo "vc2_re = $&vc2_re"
-echo "vtune_re = $&vtune_re"
-alterparam on_vcp = 0
-alterparam on_vc2 = 1
-reset
-@SWEEP@
-let c2_im = imag(i(vhold_vc2))
-echo "c2_im = $&c2_im"
-alterparam on_vc2 = 0
-alterparam on_vtune = 1
-reset
-@SWEEP@
-let c3_im = imag(i(vhold_vtune))
-echo "c3_im = $&c3_im"
-.endc
-.end}]
-    close $handle
-}
-
-# element values from the source currents of the filter deck. Each current
-# is the admittance seen from its node, and its sign only says which way it
-# flows, so magnitudes are taken.
-proc model::filter_values {log} {
-    variable ac_hz
-    variable pi
-    set currents [loop::figures $log {vcp_im vc2_re vtune_re c2_im c3_im}]
-    set omega [expr {2.0 * $pi * $ac_hz}]
-    set values {}
-    foreach {name current kind} {c1 vcp_im c r2 vc2_re r r3 vtune_re r c2 c2_im c c3 c3_im c} {
-        set amps [expr {abs([dict get $currents $current])}]
-        if {$amps <= 0} {
-            error "model: no current for $name in $log"
-        }
-        dict set values $name [expr {$kind eq "c" ? $amps / $omega : 1.0 / $amps}]
-    }
-    return $values
 }
 
 # up and dn widths when ref and fb rise together, after start
@@ -380,7 +296,7 @@ proc model::block_decks {here band vpre vdd} {
     }
     lassign $decks pump filter pfd tune
     pump_deck $pump $vdd
-    filter_deck $filter $band $vpre
+    loop::element_deck $filter $band $vpre
     pfd_deck $pfd
     set levels [tune_levels $vdd]
     vco::deck $tune $band $levels
@@ -389,7 +305,7 @@ proc model::block_decks {here band vpre vdd} {
 
 # parameters from the block runs and the transistors' start, written to a file
 proc model::parameters {here levels start} {
-    set values [filter_values [file join $here model_filter run.log]]
+    set values [loop::elements [file join $here model_filter run.log]]
     dict set values reset_pulse [dict get [loop::figures [file join $here model_pfd run.log] reset_pulse] reset_pulse]
     foreach name {prescaler_delay fb_delay first_toggle vcp_start vtune_start start_delay start_phase} {
         dict set values $name [dict get $start $name]

@@ -5,17 +5,9 @@ source [file join [file dirname [info script]] .. scripts loop.tcl]
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set pi 3.14159265358979323846
 
-# wrdata table of a series R and C driven by 1 A: Z = R + 1 / (j w C)
-proc zero_table {path ohm farad {low 1e4} {high 1e8} {per_decade 50}} {
-    set handle [open $path w]
-    set count [expr {round(log10($high / $low) * $per_decade)}]
-    for {set i 0} {$i <= $count} {incr i} {
-        set frequency [expr {$low * pow(10.0, $i / double($per_decade))}]
-        set imaginary [expr {-1.0 / (2.0 * $::pi * $frequency * $farad)}]
-        puts $handle [format " %.9e %.9e %.9e %.9e" $frequency $ohm $frequency $imaginary]
-    }
-    close $handle
-    return $path
+# a series R and C alone: Z = R + 1 / (j w C)
+proc zero_table {ohm farad} {
+    loop::impedance [dict create c1 0 r2 $ohm c2 $farad r3 0 c3 0] [loop::frequencies 1e4 1e8 50]
 }
 
 # closed form for that filter, where |L| = a sqrt(1 + (w tau)^2) / w^2 with
@@ -28,7 +20,7 @@ proc zero_answer {icp kvco ratio ohm farad ref_hz} {
     return [list [expr {$omega / (2.0 * $::pi)}] $margin]
 }
 
-set zero [zero_table [makeFile {} loop_zero.txt] 4.5e3 100e-12]
+set zero [zero_table 4.5e3 100e-12]
 
 test loop-1 {closed form of the single-zero case: 1.714 MHz, 67.56 degrees} -body {
     lassign [zero_answer 0.5e-3 150e6 32 4.5e3 100e-12 28.625e6] fc margin
@@ -36,29 +28,28 @@ test loop-1 {closed form of the single-zero case: 1.714 MHz, 67.56 degrees} -bod
 } -result {1.7140 67.56}
 
 test loop-2 {margin and crossover of the single-zero filter} -body {
-    lassign [loop::margin [loop::read_impedance $zero] 0.5e-3 150e6] fc margin
+    lassign [loop::margin $zero 0.5e-3 150e6] fc margin
     lassign [zero_answer 0.5e-3 150e6 32 4.5e3 100e-12 28.625e6] fc_hand margin_hand
     list [expr {abs($fc / $fc_hand - 1) < 2e-3}] [expr {abs($margin - $margin_hand) < 0.1}]
 } -result {1 1}
 
 test loop-3 {twice the pump current moves the crossover and the margin} -body {
-    lassign [loop::margin [loop::read_impedance $zero] 1.0e-3 150e6] fc margin
+    lassign [loop::margin $zero 1.0e-3 150e6] fc margin
     lassign [zero_answer 1.0e-3 150e6 32 4.5e3 100e-12 28.625e6] fc_hand margin_hand
     list [format %.2f [expr {$fc / 1e6}]] [expr {abs($fc / $fc_hand - 1) < 2e-3}] \
         [expr {abs($margin - $margin_hand) < 0.1}]
 } -result {3.38 1 1}
 
 test loop-4 {the sampling delay is half a reference period and lowers the margin} -body {
-    set table [loop::read_impedance $zero]
+    set table $zero
     lassign [loop::margin $table 0.5e-3 150e6 32 28.625e6] fc delayed
     lassign [loop::margin $table 0.5e-3 150e6 32 1e15] - undelayed
     format %.2f [expr {$undelayed - $delayed}]
 } -result 10.78
 
 test loop-5 {open-loop phase is unwrapped past -180 degrees} -body {
-    set path [makeFile {} loop_third.txt]
-    set handle [open $path w]
     # Z = 1 / (j w C (1 + j w tau)^2), so the loop phase is -180 - 2 atan(w tau)
+    set table {}
     foreach frequency {1e4 1e5 1e6 1e7 1e8} {
         set omega [expr {2.0 * $pi * $frequency}]
         set x [expr {$omega * 1e-7}]
@@ -66,31 +57,38 @@ test loop-5 {open-loop phase is unwrapped past -180 degrees} -body {
         set denominator_real [expr {-2.0 * $x * $omega * $c}]
         set denominator_imaginary [expr {$omega * $c * (1.0 - $x * $x)}]
         set norm [expr {$denominator_real ** 2 + $denominator_imaginary ** 2}]
-        puts $handle "$frequency [expr {$denominator_real / $norm}] $frequency [expr {-$denominator_imaginary / $norm}]"
+        lappend table [list $frequency [expr {$denominator_real / $norm}] [expr {-$denominator_imaginary / $norm}]]
     }
-    close $handle
     set phases {}
-    foreach point [loop::open_loop [loop::read_impedance $path] 0.5e-3 150e6 32 1e15] {
+    foreach point [loop::open_loop $table 0.5e-3 150e6 32 1e15] {
         lappend phases [expr {round([lindex $point 2])}]
     }
     set phases
 } -result {-181 -187 -244 -342 -358}
 
 test loop-6 {a gain that never reaches 1 fails} -body {
-    loop::margin [loop::read_impedance $zero] 1e-9 150e6
+    loop::margin $zero 1e-9 150e6
 } -returnCodes error -match glob -result {*does not cross 1*}
 
-test loop-7 {a garbled table fails} -body {
-    loop::read_impedance [file join $cases loop_garbled.txt]
-} -returnCodes error -match glob -result {*not a number*}
+test loop-7 {the whole filter: C1, C2 and C3 in parallel far below the zero} -body {
+    set elements [dict create c1 2e-12 r2 4.5e3 c2 98e-12 r3 1.4e3 c3 3e-12]
+    lassign [lindex [loop::impedance $elements {1e3}] 0] - real imaginary
+    format %.4f [expr {-1.0 / (2.0 * $pi * 1e3 * $imaginary) * 1e12}]
+} -result 103.0000
 
-test loop-8 {a missing table fails} -body {
-    loop::read_impedance [file join $cases loop_no_such_table.txt]
-} -returnCodes error -match glob -result {*no such file*}
+test loop-8 {R3 and C3 divide vcp down to vtune far above every corner} -body {
+    set elements [dict create c1 2e-12 r2 4.5e3 c2 98e-12 r3 1.4e3 c3 3e-12]
+    set low [lindex [loop::impedance $elements {1e9}] 0]
+    set high [lindex [loop::impedance [dict replace $elements r3 14e3] {1e9}] 0]
+    # |vtune / vcp| is near 1 / w R3 C3 there, so ten times R3 is near a tenth
+    set ratio [expr {hypot([lindex $low 1], [lindex $low 2]) / hypot([lindex $high 1], [lindex $high 2])}]
+    expr {$ratio > 9.8 && $ratio < 10.2}
+} -result 1
 
-test loop-9 {frequencies out of order fail} -body {
-    loop::read_impedance [file join $cases loop_falling.txt]
-} -returnCodes error -match glob -result {*does not rise*}
+test loop-9 {a missing or negative element fails} -body {
+    list [catch {loop::impedance [dict create c1 2e-12 r2 4.5e3 c2 98e-12 r3 1.4e3] {1e6}}] \
+        [catch {loop::impedance [dict create c1 2e-12 r2 -4.5e3 c2 98e-12 r3 1.4e3 c3 3e-12] {1e6}}]
+} -result {1 1}
 
 test loop-10 {vco gain across vpre} -body {
     format %.1f [expr {[loop::kvco {0.55 900e6} {0.65 915e6}] / 1e6}]
@@ -105,7 +103,7 @@ test loop-12 {a falling curve fails} -body {
 } -returnCodes error -match glob -result {*falls*}
 
 test loop-13 {negative pump current fails} -body {
-    loop::margin [loop::read_impedance $zero] -0.5e-3 150e6
+    loop::margin $zero -0.5e-3 150e6
 } -returnCodes error -match glob -result {*must be positive*}
 
 test loop-14 {figures of a log} -body {

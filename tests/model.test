@@ -47,12 +47,12 @@ proc parameters {path lines} {
 }
 
 test model-1 {filter elements from the source currents, signs ignored} -body {
-    set values [model::filter_values [file join $cases model_filter.log]]
+    set values [loop::elements [file join $cases model_filter.log]]
     lmap name {c1 r2 c2 r3 c3} {format %.4g [dict get $values $name]}
 } -result {2e-12 4500 9.8e-11 1400 3e-12}
 
 test model-2 {an empty current in the filter log fails} -body {
-    model::filter_values [file join $cases model_filter_garbled.log]
+    loop::elements [file join $cases model_filter_garbled.log]
 } -returnCodes error -match glob -result {*vc2_re*}
 
 test model-3 {pump currents as changes from idle, both positive} -body {
