@@ -294,32 +294,33 @@ proc loop::run {} {
     variable plan_kvco
     set vdd [vco::setting SIGNOFF_VDD]
     set vpre [expr {round(($vdd - 0.6) * 1000) / 1000.0}]
-    set levels [list [expr {$vpre - 0.05}] $vpre [expr {$vpre + 0.05}]]
+    set levels [list [expr {$vpre - 0.05}] [expr {$vpre + 0.05}]]
 
-    # vco gain at vpre in the band nearest the target
-    set results [vco::sweep {0 1 2 3} $levels 80e-9 30e-9 loop_vco]
-    set at_vpre {}
-    dict for {band points} $results {
-        dict set at_vpre $band [dict get [lindex $points 1] frequency]
-    }
-    set band [vco::pick_band $at_vpre]
-    set low [lindex [dict get $results $band] 0]
-    set high [lindex [dict get $results $band] 2]
-    set kvco [kvco [list [dict get $low vtune] [dict get $low frequency]] \
-        [list [dict get $high vtune] [dict get $high frequency]]]
+    # band picked at the bias's own vpre, as the lock bench picks it
+    lassign [vco::search loop_pick] band points
+    set f_vpre [dict get $points $band frequency]
 
-    # pump current and filter impedance
+    # vco gain about vpre in that band, pump current and filter elements
     set decks {}
-    foreach name {pump filter} {
+    foreach name {vco pump filter} {
         set folder [file join [vco::setting SIGNOFF_DIR] loop_$name]
         file mkdir $folder
         file delete -force {*}[glob -nocomplain -directory $folder *]
         lappend decks [file join $folder run.sp]
     }
-    lassign $decks pump filter
+    lassign $decks gain pump filter
+    set stop [vco::deck $gain $band $levels]
     pump_deck $pump $vpre
     element_deck $filter $band $vpre
     vco::run_decks $decks
+
+    set rows [wave::read_table [file join [file dirname $gain] tank.txt] {vd vtune}]
+    if {[lindex $rows end 0] < $stop * 0.999} {
+        error "loop: the vco run stopped at [lindex $rows end 0] s"
+    }
+    lassign [vco::settle $rows 80e-9 30e-9 2] low high
+    set kvco [kvco [list [dict get $low vtune] [dict get $low frequency]] \
+        [list [dict get $high vtune] [dict get $high frequency]]]
 
     set currents [figures [file join [file dirname $pump] run.log] {idle_a up_a dn_a}]
     set up [expr {[dict get $currents up_a] - [dict get $currents idle_a]}]
@@ -332,7 +333,7 @@ proc loop::run {} {
     lassign [margin [impedance $elements [frequencies 1e4 1e8 50]] $icp $kvco] fc phase_margin
 
     puts "band_pick = $band"
-    puts [format "f_vpre_mhz = %.3f" [expr {[dict get $at_vpre $band] / 1e6}]]
+    puts [format "f_vpre_mhz = %.3f" [expr {$f_vpre / 1e6}]]
     puts [format "kvco_mhz_per_v = %.3f" [expr {$kvco / 1e6}]]
     puts [format "icp_up_ua = %.2f" [expr {$up * 1e6}]]
     puts [format "icp_dn_ua = %.2f" [expr {$down * 1e6}]]
