@@ -333,7 +333,7 @@ proc lock::prepare {folder {mode run}} {
 # run itself has ref shifted so that the release falls at the target phase.
 # Both have the same seed, and the vco's crossings before the release do not
 # depend on ref.
-proc lock::place_release {prepared} {
+proc lock::place_release {prepared {stop {}}} {
     variable pre_stop
     variable phase_guard
     set folder [dict get $prepared folder]
@@ -351,7 +351,7 @@ proc lock::place_release {prepared} {
     set target [expr {$start_hz < $lock::target_hz ? 1.0 - $phase_guard : $phase_guard}]
     set shift [placement $phase $target $cycle]
     file delete [file join $folder loop.txt] [file join $folder edges.txt]
-    deck [file join $folder run.sp] $band [vco::seed] $mode {} $shift
+    deck [file join $folder run.sp] $band [vco::seed] $mode $stop $shift
     return [dict merge $prepared [dict create deck [file join $folder run.sp] target $target \
         shift $shift pre_phase $phase start_hz $start_hz]]
 }

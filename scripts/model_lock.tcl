@@ -12,6 +12,9 @@ namespace eval model {
     variable vpre_offsets {-0.05 0.0 0.05}
     variable spreads {kvco {0.85 1.15} icp {0.9 1.1} resistors {0.9 1.1} capacitors {0.9 1.1}}
     variable sweep_stop 225e-9
+    # the transistors and the model both run to this time for the agreement; the
+    # lock bench's own run keeps the lock rows' window to 2.0 us
+    variable stop 1.7e-6
 }
 
 proc model::header {handle title} {
@@ -329,10 +332,13 @@ proc model::write {path model} {
 
 # the model with ref's edges on the transistors' own: its lock time from en,
 # its first fb edge's offset and its mean frequency over the lock window
-proc model::settle {here path start} {
+proc model::settle {here path start {stop {}}} {
+    if {$stop eq ""} {
+        set stop $lock::stop
+    }
     set period [expr {1.0 / $lock::ref_hz}]
     set ref_first [expr {[dict get $start ref_start] - [dict get $start ref_index] * $period}]
-    lassign [simulate $here $path $ref_first $lock::stop] edges offset
+    lassign [simulate $here $path $ref_first $stop] edges offset
     lassign $lock::window from to
     set window {}
     foreach edge $edges {
@@ -344,51 +350,60 @@ proc model::settle {here path start} {
         error "model: no vco edges in the lock window"
     }
     set frequency [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
-    return [dict create lock_time [lock::settle_time $edges $lock::stop $lock::target_hz $period \
+    return [dict create lock_time [lock::settle_time $edges $stop $lock::target_hz $period \
         $lock::tolerance_ppm] offset $offset cycle [expr {[lindex $edges 1] - [lindex $edges 0]}] \
         error_ppm [lock::error_ppm $frequency $lock::target_hz]]
 }
 
 proc model::run {} {
     variable offset_guard
+    variable stop
     set vdd [vco::setting SIGNOFF_VDD]
     set here [vco::setting SIGNOFF_DIR]
 
     # band search, the release placed as the lock bench places it, then the
     # transistor run beside the blocks
-    set prepared [lock::place_release [lock::prepare [file join $here loop]]]
+    set prepared [lock::place_release [lock::prepare [file join $here loop]] $stop]
     set band [dict get $prepared band]
     puts "band_pick = $band"
     lassign [block_decks $here $band [dict get $prepared vpre] $vdd] decks levels
     vco::run_decks [linsert $decks 0 [dict get $prepared deck]]
 
-    lassign [lock::measure [dict get $prepared folder]] figures loop_rows edge_rows
+    set folder [dict get $prepared folder]
+    set loop_rows [wave::read_table [file join $folder loop.txt] {lo vcp vtune idd}]
+    set edge_rows [wave::read_table [file join $folder edges.txt] {fb ref start clk}]
+    if {[lindex $loop_rows end 0] < $stop * 0.999} {
+        error "model: the transistor run stopped at [lindex $loop_rows end 0] s"
+    }
+    set period [expr {1.0 / $lock::ref_hz}]
+    set transistor_time [lock::lock_time [wave::column $loop_rows 0] [wave::column $loop_rows 1] \
+        $lock::target_hz $period $lock::tolerance_ppm]
     set start [start_figures $loop_rows $edge_rows $vdd]
+    set achieved [lindex [lock::release_phase $loop_rows $edge_rows [expr {$vdd / 2.0}]] 0]
     set model [parameters $here $levels $start]
     set path [file join $here model_parameters.txt]
 
     # the model's phase at release moved so that its first fb edge has the
     # transistors' offset
-    set result [settle $here [write $path $model] $start]
+    set result [settle $here [write $path $model] $start $stop]
     set target [dict get $start first_fb_offset]
     lassign [shift_phase [dict get $model values start_phase] [dict get $model values first_toggle] \
         [expr {($target - [dict get $result offset]) / [dict get $result cycle]}]] phase toggle
     dict set model values start_phase $phase
     dict set model values first_toggle $toggle
-    set result [settle $here [write $path $model] $start]
+    set result [settle $here [write $path $model] $start $stop]
     if {abs([dict get $result offset] - $target) > $offset_guard} {
         error [format "model: the first fb edge is %.1f ps from the transistors' own" \
             [expr {([dict get $result offset] - $target) * 1e12}]]
     }
     set model_time [dict get $result lock_time]
-    set transistor_time [expr {[dict get $figures lock_time_us] * 1e-6}]
 
     set values [dict get $model values]
     foreach name {c1 r2 c2 r3 c3 reset_pulse start_delay prescaler_delay fb_delay} {
         puts [format "%s = %.5g" $name [dict get $values $name]]
     }
     puts "first_toggle = [dict get $values first_toggle]"
-    puts [format "start_phase = %.4f" [dict get $figures start_phase]]
+    puts [format "start_phase = %.4f" $achieved]
     puts [format "model_start_phase = %.4f" [dict get $values start_phase]]
     puts [format "first_fb_offset_ns = %.4f" [expr {$target * 1e9}]]
     puts [format "model_first_fb_offset_ns = %.4f" [expr {[dict get $result offset] * 1e9}]]
