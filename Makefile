@@ -148,15 +148,9 @@ signoff: netlists model layout
 clean:
 	rm -rf build spec
 
-# doc/*.png from a tune run here, the lock run that `make lock` left and the
-# drawn core
-plots: netlists layout
-	@mkdir -p build/plots
+# the drawn core's picture; make datasheet draws the plots of a CI run
+plots: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png
-	signoff sim signoff/hulver.toml tune --corner tt --out build/plots/tune
-	tclsh scripts/plots.tcl tune build/plots/tune/spec/tune/tt/command.log build/plots/tune_tt.dat
-	tclsh scripts/plots.tcl lock build/signoff/hulver.sim.lock/spec/lock/tt/loop/loop.txt build/plots/lock_tt.dat
-	gnuplot -e "data='build/plots'" scripts/plots.gp
 
 # doc/datasheet.rst and its plots from a finished CI run in a clean clone,
 # whose own build/signoff holds the figures

@@ -32,20 +32,20 @@ xload_upb upb vss cparasitic c=10f
 xload_dn dn vss cparasitic c=10f
 xload_dnb dnb vss cparasitic c=10f
 
-* a 10 ps step held every step at 10 ps over the whole run; 50 ps leaves the
-* edges to the step control
-.tran 50p 330n
+* a 10 ps step held every step at 10 ps over the whole run; 100 ps leaves the
+* edges to the step control. The run ends after fb's second rise.
+.tran 100p 265n
 
 .control
 run
 let half = v(vdd)[0] / 2
 meas tran en_rise when v(en)=$&half rise=1
 meas tran start_rise when v(start)=$&half rise=1
-meas tran fb_span trig v(fb) val=$&half rise=2 targ v(fb) val=$&half rise=4
-meas tran fb_high trig v(fb) val=$&half rise=2 targ v(fb) val=$&half fall=2
+meas tran fb_span trig v(fb) val=$&half rise=1 targ v(fb) val=$&half rise=2
+meas tran fb_high trig v(fb) val=$&half rise=1 targ v(fb) val=$&half fall=1
 let start_delay_ns = 1e9 * (start_rise - en_rise)
-let fb_period_ns = 1e9 * fb_span / 2
-let fb_duty_pct = 100 * fb_high / (fb_span / 2)
+let fb_period_ns = 1e9 * fb_span
+let fb_duty_pct = 100 * fb_high / fb_span
 echo "start_delay_ns = $&start_delay_ns"
 echo "fb_period_ns = $&fb_period_ns"
 echo "fb_duty_pct = $&fb_duty_pct"

@@ -266,7 +266,12 @@ VCO benches' run time
    CPU-minutes a corner. With the trapezoidal rule at 20 ps the tuning curve at tt moved by at most
    0.07 MHz, the loop margin by 0.01 degree and the phase noise not at all, in about 55% of the
    time. The counter check ran with a 10 ps step, which ngspice also took as its largest step over
-   the whole 330 ns; at 50 ps its figures are the same in 38% of the time.
+   the whole 330 ns; at 50 ps its figures are the same in 38% of the time. It now runs at 100 ps
+   to 265 ns, after fb's second rise, with fb's period and duty cycle over its first period. At tt
+   and slow (``signoff sim signoff/hulver.toml counter_check --corner tt,slow``, beside a lock
+   run) the 265 ns run took 130.8 CPU-seconds at 50 ps and 107.3 at 100 ps. At 100 ps the start
+   delay and fb's period were those of the 330 ns run at the printed precision (159.99 and
+   160.165 ns, 34.934 ns), and the duty cycle moved by at most 0.003 points.
 
 Lock run time and the integration method
    The lock run took 27.7 CPU-minutes at tt with Gear integration and a 15 ps maximum step

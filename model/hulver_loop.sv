@@ -1,9 +1,7 @@
 `timescale 1ps / 1fs
 
-// Real-number model of the synthesizer loop around the counter RTL. Times are
-// in seconds, voltages in volts and currents in amperes. The values below are
-// the plan's, used where no parameter file is given (+parameters=FILE); the
-// model_lock bench writes a file from its own block simulations.
+// Times are in seconds, voltages in volts and currents in amperes. The values
+// below are the plan's, for runs without +parameters=FILE.
 module hulver_loop (
     input  logic en,
     input  logic ref_clock,

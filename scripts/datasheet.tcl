@@ -853,11 +853,12 @@ proc datasheet::document {data} {
     set verdicts [lmap name [dict keys [dict get $data configs]] {
         format "SIGNOFF %s on %s" [dict get $data configs $name report verdict] $name
     }]
+    set open [expr {[string first OPEN [join $verdicts]] >= 0 ? " OPEN means that every failing item is\
+        listed in signoff/pending." : ""}]
     lappend text [paragraph "Every figure in the tables and plots below comes from one run of .ci/run\
         in a clean clone of commit $commit, whose sign-off reports were written $date. signoff's\
-        verdicts in that run were [join $verdicts { and }]. OPEN means that every failing item is\
-        listed in signoff/pending. This file and its plots were generated from the run by\
-        scripts/datasheet.tcl (make datasheet RUN=CLONE)."] ""
+        verdicts in that run were [join $verdicts { and }].$open This file and its plots were\
+        generated from the run by scripts/datasheet.tcl (make datasheet RUN=CLONE)."] ""
 
     # ports and conditions
     lappend text {*}[heading "Ports" -]

@@ -257,14 +257,14 @@ proc lock::deck {path band seed {mode run} {stop {}} {shift 0.0}} {
     variable kick_until
     variable ref_edge
     variable en_edge
+    variable root
+    variable solver
     if {$stop eq ""} {
         set stop $lock::stop
     }
     if {$shift < 0 || $shift >= $ref_edge} {
         error "lock: a ref shift of $shift s is outside 0 to $ref_edge s"
     }
-    variable root
-    variable solver
     set settings [dict get $solver [expr {$mode eq "reference" ? "reference" : "run"}]]
     set period [expr {1.0 / $ref_hz}]
     set step $vco::kick_step

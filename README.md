@@ -94,28 +94,29 @@ in the phase_noise figures below.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of main at commit eda775d on
-2026-12-24 (22 minutes on 8 cores, nothing else running), where `signoff run` ended SIGNOFF OPEN
-on signoff/hulver.toml, with every failing item listed in
-signoff/pending, and SIGNOFF PASS on signoff/vco_core.toml. The benches that hold the VCO core
-(lock, tune, phase_noise, vco_startup, vco_mismatch, loop, bias_startup, precharge and standby)
-simulate its extracted layout with every other block as its schematic; the others simulate
-schematics only. Corners are those of the locked limits: tt is tt, 1.2 V, 27 C; slow is ss,
-1.08 V, -20 C; fast is ff, 1.32 V, 85 C; the last two pair each MOS extreme with the opposite
-passive extreme. A row's limit holds at every corner unless the row names fewer, and a mismatch
-row gives its worst sample.
+Every figure below comes from one `.ci/run` in a clean clone of main at commit 2920e53 on
+2026-12-24 (44 minutes on 8 cores, nothing else running), where `signoff run` ended SIGNOFF PASS
+on signoff/hulver.toml and on signoff/vco_core.toml. doc/datasheet.rst is generated from the same
+run. The benches that hold the VCO core (lock, model_lock, tune, phase_noise, vco_startup,
+vco_mismatch, loop, bias_startup, precharge and standby) simulate its extracted layout with every
+other block as its schematic; the others simulate schematics only. Corners are those of the locked
+limits: tt is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C; the last two
+pair each MOS extreme with the opposite passive extreme. A row's limit holds at every corner unless
+the row names fewer, and a mismatch row gives its worst sample.
 
 | row | limit | netlist | tt | slow | fast | fast MOS, slow RC | slow MOS, fast RC |
 |---|---|---|---|---|---|---|---|
-| lock_typical, lock: mean error over 1.5 to 2.0 us (ppm) | at most 200 | extracted core | 25.7 | 74.0 | 1.8 | 40.5 | 20.9 |
-| lock time to 200 ppm, each reference period (us) | no row | extracted core | 1.23 | 0.64 | 0.46 | 1.44 | 0.88 |
+| lock_typical, lock: mean error over 1.5 to 2.0 us (ppm) | at most 200 | extracted core | 26.9 | 74.0 | 2.1 | 38.9 | 24.0 |
+| lock time to 200 ppm, each reference period (us) | no row | extracted core | 1.23 | 0.64 | 0.46 | 1.41 | 0.88 |
 | band picked at the bias's vpre | no row | extracted core | 2 | 1 | 2 | 1 | 3 |
 | vtune_lock: mean vtune over 1.5 to 2.0 us (V) | 0.3 to 0.85 | extracted core | 0.718 | 0.466 | 0.697 | 0.833 | 0.548 |
-| first fb edge after its ref edge (ns) | no row | extracted core | 0.19 | 0.96 | -1.16 | -0.08 | 0.88 |
+| first fb edge after its ref edge (ns) | no row | extracted core | 0.42 | 0.96 | -1.09 | 0.12 | 0.65 |
+| vco frequency over the reference period before start (MHz) | no row | extracted core | 902.3 | 917.9 | 922.2 | 902.2 | 906.9 |
+| release phase in vco cycles: achieved, target | within 0.2 of target | extracted core | 0.783, 0.8 | 0.199, 0.2 | 0.200, 0.2 | 0.797, 0.8 | 0.799, 0.8 |
 | supply_current, locked (mA) | at most 6, tt | extracted core | 5.11 | 4.40 | 5.92 | 4.87 | 5.35 |
 | standby current, en low (uA) | no row | extracted core | 0.96 | 0.45 | 10.75 | 10.54 | 0.75 |
 | standby_reference: rise with ref resting anywhere (nA) | at most 1000 | extracted core | 0.2 | 0.2 | 3.1 | 3.1 | 0.2 |
-| reference_spur (dBc), stretch | at most -50 | extracted core | -66.4 | -60.1 | -70.6 | -52.1 | -72.9 |
+| reference_spur (dBc), stretch | at most -50 | extracted core | -66.3 | -60.2 | -70.3 | -52.1 | -71.9 |
 | tuning_range: cover margin (MHz) | at least 0 | extracted core | 29.9 | 9.9 | 44.4 | 18.9 | 13.5 |
 | tuning_monotonic: least slope (MHz/V) | at least 0 | extracted core | 73.6 | 34.9 | 133.6 | 104.8 | 48.2 |
 | phase_noise at 1 MHz, Leeson estimate (dBc/Hz) | at most -118 (stretch -124) | extracted core | -127.8 | -127.8 | -128.2 | -127.0 | -128.9 |
@@ -125,8 +126,8 @@ row gives its worst sample.
 | prescaler_mismatch, 5 samples (wrong half periods) | 0 | extracted core | 0 | 0 | 0 | 0 | 0 |
 | prescaler_hot_low_supply: tt at 1.08 V, 85 C (wrong half periods) | 0 | extracted core | 0 | - | - | - | - |
 | prescaler_slow_hot: ss at 85 C, 1.08 V and 1.32 V (wrong half periods) | 0 | extracted core | - | 0, 0 | - | - | - |
-| phase_margin, loop equations with T/2 delay (deg) | at least 45 | extracted core | 56.2 | 57.5 | 53.5 | 55.5 | 54.8 |
-| Kvco at vpre (MHz/V) and fc (MHz) | no row | extracted core | 155, 1.73 | 141, 1.57 | 183, 2.12 | 175, 1.99 | 141, 1.59 |
+| phase_margin, loop equations with T/2 delay (deg) | at least 45 | extracted core | 51.9 | 54.0 | 47.6 | 48.6 | 52.1 |
+| Kvco at vpre (MHz/V) and fc (MHz) | no row | extracted core | 155, 1.67 | 141, 1.53 | 184, 2.04 | 175, 1.90 | 140, 1.55 |
 | precharge_start from a cold filter (mV) | at most 50 | extracted core | 2.5 | 26.3 | 4.3 | 8.9 | 22.8 |
 | bias_startup (ns) | at most 100 | extracted core | 28.4 | 38.3 | 21.7 | 29.5 | 30.2 |
 | cp_mismatch, 20 samples (%) | at most 5 | schematic | 1.14 | 2.92 | 1.95 | 1.37 | 3.17 |
@@ -139,20 +140,23 @@ row gives its worst sample.
 | prescaler_release (ps) | at most 200 | schematic | 9.9 | 13.8 | 4.8 | 6.4 | 10.8 |
 | pfd_reset_min, pfd_reset_max (ps) | 120 to 600 | schematic | 254.6 | 382.0 | 192.0 | 191.5 | 384.5 |
 | start_timer, en to start (ns) | at most 175 | schematic | 160.0 | 160.2 | 159.9 | 159.9 | 160.1 |
+| model_agreement: lock time, model against transistors (%) | at most 15, tt | model against extracted core | 8.42 | - | - | - | - |
+| logic_bench: failures of the counter's bench in the loop model | 0 | RTL in the model | 0 | - | - | - | - |
+| logic_reset: outputs unknown after reset, synthesised netlist | 0 | kit cell models | 0 | - | - | - | - |
+| flow_routed: violations after detailed route | 0 | routed counter | 0 | - | - | - | - |
+| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (ns) | at least 0 | routed counter | 1.536, 0.113 | - | - | - | - |
 
-The specification's rows that are not in the table are listed in signoff/pending as not built yet: the loop model and its
-agreement with the transistors, the counter's logic bench, reset test and flow, and the lock at the
-model's worst start phase. The standby current at the fast corners is leakage of the whole
-IP at ff and 85 C; the 2 uA budget holds for the standby source itself and at the other corners.
-The phase noise is an estimate from .noise and the transient, since ngspice has no periodic noise
-analysis.
+Every row of the specification is built and met in that run. signoff/pending then listed only the
+datasheet, which was generated from the run afterwards, and it is empty now. The standby current at the fast corners is
+leakage of the whole IP at ff and 85 C; the 2 uA budget holds for the standby source itself and at
+the other corners. The phase noise is an estimate from .noise and the transient, since ngspice has
+no periodic noise analysis.
 
-![Lock from enable at tt](doc/lock_tt.png)
+![Lock from enable at tt](doc/datasheet_lock.png)
 
-![Tuning curves at tt](doc/tune_tt.png)
+![Tuning curves](doc/datasheet_tune.png)
 
-Both plots come from the tt runs of the CI run above (`make plots` draws them again from a new
-tune run and the lock run that `make lock` leaves).
+Both plots come from the CI run above (doc/datasheet.rst has them with their captions).
 
 The supply and temperature crossings of the locked corners (ff at 1.08 V and 85 C, ss at 1.32 V
 and 85 C, ff at -20 C, and tt at both supply ends and both temperature ends) are in
@@ -163,7 +167,93 @@ losing half periods at tt, 1.08 V, 85 C and ss, 1.32 V, 85 C; the fix is in doc/
 (prescaler second stage at the hot crossings), and those crossings, with ss at 1.08 V and 85 C,
 are now rows of the configuration (prescaler_hot_low_supply, prescaler_slow_hot). The standby
 bench's solver settings changed after that run (commit eda775d); `signoff sim` of that bench at
-the seven crossings with the new settings gave the same figures within 2 pA.
+the seven crossings with the new settings gave the same figures within 2 pA. The loop bench's
+margin now includes the pump's load on the filter (commit f13233f, doc/failures.rst), and its
+crossings were not run again, so doc/crossings.rst keeps the margins of the earlier method.
+
+## Loop model
+
+model/hulver_loop.sv is the loop in real-number SystemVerilog around the counter RTL, built by
+Verilator (`make model`). The pfd is two flip-flops, cleared a reset pulse after both are set and
+held while start is low. The pump adds up times Iup(vcp) and takes dn times Idn(vcp), each a table
+over 0 V to vdd, so its compliance is in the model. The filter is its three state equations (C1 at
+vcp, R2 to C2, R3 to C3 at vtune), stepped at 1 ps. The vco is a phase integrator over the tuning
+curve of the picked band. The precharge holds the filter until start; start's crossing comes a
+start delay after its reference edge, the prescaler's clk rises first on a counted vco edge and
+then toggles on every second edge a prescaler delay late, and fb leaves the counter a flip-flop's
+delay after clk.
+
+| parameter | from |
+|---|---|
+| c1, r2, c2, r3, c3 | .ac at 1 MHz with vcp, vc2 and vtune each held by a source, the idle pump on vcp and the vco of the picked band on vtune |
+| pump table | dc sweeps of vcp from 0 V to vdd, idle and with up or dn held on |
+| tune table | the loaded vco of the picked band at vtune 0.2 V to vdd - 0.2 V in 0.1 V steps |
+| reset_pulse | up and dn widths when ref and fb rise together |
+| start_delay, start_phase, first_toggle, prescaler_delay, fb_delay | the whole loop on transistors: start's crossing after its reference edge, the vco's phase there, the vco edge that first raised clk, and the delays to clk and fb |
+| vcp_start, vtune_start | the same run, means over the reference period before start |
+
+The model_lock bench runs these blocks and the whole loop on transistors at tt, each from its own
+runs, with the release placed as the lock bench places it. Both run to 1.7 us. The model's phase at
+release is then moved until its first fb edge lands within 10 ps of the transistors' (0.421 ns
+against 0.4207 ns), and its lock time is read by the lock bench's own rule. In the CI run above
+the transistors locked in 1.245 us and the model in 1.350 us, 8.42% apart against the 15% of
+model_agreement. The model reads long for two known reasons (doc/failures.rst): the vco in the
+loop runs about 2 MHz below the tuning bench's curve at the same vtune, and the transistors settle
+faster after their overshoot than the model does.
+
+The phase_margin row stays on the loop's linear equations: the filter's transimpedance from the
+same c1, r2, c2, r3 and c3 at the corner, Icp at vpre from the pump run, Kvco from the vco about
+vpre in the picked band, and the sampling delay of half a reference period.
+
+`make start-phase` records the model outside CI at every corner (doc/start_phase.rst, run at
+f13233f). It sweeps the vco's phase at release over one cycle, with vpre at its own value and
+50 mV either side, and then the spreads of Kvco (15% either way), pump current, resistors and
+capacitors (10% either way each) at the worst phase. The worst phase sits at one end of the cycle:
+where the vco starts below 916 MHz the first fb edge is worst at its earliest, and where it starts
+above, at its latest. The lock bench takes that rule. In the model, lock over the phase and vpre's
+offset takes 0.50 to 1.69 us from en, with the error over 1.5 to 2.0 us at most 191 ppm
+(fast_mos_slow_rc, vpre 50 mV low). Over the spreads the model leaves the 200 ppm of the lock rows
+in 11 of the 80 cases, 9 of them with Kvco 15% low, by up to 377 ppm at fast_mos_slow_rc. These
+cases go beyond the corners that the specification judges, and the model reads slow against the
+transistors at tt, but they say that the loop has little margin left for a Kvco below the corners'.
+They are a record, not a row.
+
+## Lock at the worst start phase
+
+Within its own run at each corner the lock bench first runs the loop from en to 185 ns, just past
+the release, with the same seed. It reads the vco's phase at start's crossing and the vco's
+frequency over the reference period before it, and then shifts ref alone (en stays 0.1 to 1.2 ns
+after a ref edge) so that the release falls 0.2 cycle inside the worst end: at phase 0.8 where the
+vco starts below 916 MHz and 0.2 where it starts above. It prints the target and the phase
+achieved in the run itself and fails where they differ by more than 0.2 cycle; in the CI run above
+the largest difference was 0.017 cycle at tt. The lock rows are judged there. They hold at every
+corner, so the replica of the release path in ref's way was not built.
+
+## Counter logic and flow
+
+The logic bench (model/logic_bench.sv, `make model`) runs the counter RTL inside the loop model with
+the plan's values and counts its failures by check: fb is clk divided by 8 with its rise on every
+eighth clk edge after start, start comes at the fifth ref edge after en (with en rising while ref
+is low and while it is high), en low in the middle of a count resets both domains, en toggling for
+fewer than five edges and a missing reference (held low, then high) leave start low. The same bench
+command runs the reset test in Icarus on the synthesised netlist with the kit's cell models
+(logic/counter_reset_tb.sv), which counts outputs that are unknown after reset, sampled every
+100 ps, and the netlist's own failures.
+
+scripts/flow.tcl takes the counter through the kit's stock OpenROAD flow ($FLOW_HOME, platform
+ihp-sg13g2, inputs in flow/) on one thread, and then times the routed design at the slow and the
+fast corner one at a time with the 5% derate of flow/counter.sdc (clk at 229 MHz, ref at
+28.625 MHz, asynchronous to each other). The platform's extraction rules have one corner, so the
+wiring is scaled by 1.11 at slow and 0.89 at fast for max and min RC. The worst setup slack
+(1.536 ns, at slow) is on en's 2 ns bound as the ref domain's reset, and the worst hold slack
+(0.113 ns) is at fast.
+
+| planted fault (tests/faults/) | slip | caught by |
+|---|---|---|
+| cp_down_width | the pump's down source at half its width | cp_mismatch |
+| filter_value | the filter's R3 drawn ten times too long | phase_margin (29.3 to 38.8 degrees under the fault) |
+| vco_core_contact | a missing contact in the core's layout | lvs of vco_core |
+| counter_terminal | the clk divider wrapping after seven edges | logic_bench |
 
 ## Lock run settings
 
@@ -194,6 +284,10 @@ row's upper margin on the safe side.
 
 `make lock-cold` (the same run settings, the filter starting at 0.1 V; run at commit 91d608c on
 2026-12-24) locks at tt with 36.3 ppm, a lock time of 1.27 us and a spur of -62.8 dBc.
+
+Both comparisons were made before the lock run placed its release at the worst phase, with en at
+0.6 ns and ref unshifted, and were not run again since. At tt the placed run of the CI run above
+gives the same lock time and supply current as the CI run of eda775d and an error 1.2 ppm higher.
 
 ## CPU time
 
@@ -232,12 +326,14 @@ system), of which the band search is about 1.5.
 ## Building and testing
 
 `make` netlists every schematic, synthesises the counter and runs the lock bench at tt.
+`make model` builds the loop model and the logic bench with Verilator under build/model.
 `make layout` draws the VCO core and writes its GDS and merged extraction under build/. `make test`
 runs the Tcl measurement tests and `signoff run` on each configuration in signoff/, side by side.
 `.ci/run` does what CI does: it installs the Debian packages the project uses, checks for the chip
-machine's tools (ngspice, xschem, Yosys, Icarus, Magic, Netgen, KLayout, tclsh with tcllib and
-tcltest, signoff, a Python with the klayout module) and the kit under PDK_ROOT, prints
-signoff/pending, calls `make test` and prints its CPU time by bench.
+machine's tools (ngspice, xschem, Yosys, Icarus, Verilator, OpenROAD with its flow in FLOW_HOME,
+Magic, Netgen, KLayout, tclsh with tcllib and tcltest, signoff, a Python with the klayout module)
+and the kit under PDK_ROOT, prints signoff/pending, calls `make test` and prints its CPU time by
+bench.
 
 The project needs `signoff`, the sign-off tool of the machine, which judges what the project builds
 and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -248,12 +344,16 @@ figure.
 While designing, one bench at one corner runs with
 `signoff sim signoff/hulver.toml BENCH --corner tt`. Longer runs outside CI are make targets:
 `lock-reference`, `lock-cold` (the lock from a filter left at 0.1 V by a cold supply),
-`tune-wiring` and `crossings`.
+`tune-wiring`, `crossings` and `start-phase` (the loop model's records). `make flow` runs the
+counter's flow bench alone, and `make datasheet RUN=CLONE` writes doc/datasheet.rst from a
+finished CI run in a clean clone.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, each finding with its fix and the bench that covers it.
 - doc/failures.rst: design failures met, with their causes and fixes.
 - doc/crossings.rst: every row's figure at the supply and temperature crossings.
+- doc/start_phase.rst: the loop model's lock over the phase at release, vpre's offset and the
+  spreads, at every corner.
 - doc/datasheet.rst: the datasheet with its plots, generated by scripts/datasheet.tcl from a
   finished clean-clone CI run (`make datasheet RUN=/path/to/clone`).
