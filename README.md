@@ -94,8 +94,9 @@ in the phase_noise figures below.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of main at commit 2920e53 on
-2026-12-24 (44 minutes on 8 cores, nothing else running), where `signoff run` ended SIGNOFF PASS
+Every figure below comes from one `.ci/run` in a clean clone of main at commit c62960f on
+2026-12-24, started 06:47 UTC (85 minutes, pinned by taskset to 2 of the machine's cores, while one
+single-threaded lock run used a third), where `signoff run` ended SIGNOFF PASS
 on signoff/hulver.toml and on signoff/vco_core.toml. doc/datasheet.rst is generated from the same
 run. The benches that hold the VCO core (lock, model_lock, tune, phase_noise, vco_startup,
 vco_mismatch, loop, bias_startup, precharge and standby) simulate its extracted layout with every
@@ -261,8 +262,9 @@ The whole-loop lock run uses the trapezoidal rule with a 35 ps maximum step, rel
 and its start-up noise source stops at 150 ns. `make lock-reference` runs the same bench with Gear
 integration at 15 ps and reltol 1e-4, as the first cut did.
 
-At tt the two settings give (lock run from the CI run above; reference from `make lock-reference`
-at commit 80f0910 on 2026-12-24, with `-j 1`; the bench's netlists were the same):
+At tt the two settings give (lock run from the CI run of commit eda775d; reference from
+`make lock-reference` at commit 80f0910 on 2026-12-24, with `-j 1`; the bench's netlists were the
+same):
 
 | figure | lock run | reference | row |
 |---|---|---|---|
@@ -291,37 +293,41 @@ gives the same lock time and supply current as the CI run of eda775d and an erro
 
 ## CPU time
 
-The clean-clone CI run above took 167.8 CPU-minutes for `make test` (/usr/bin/time, user and
-system), against the budget of 200 that lets 2 cores finish within 100 minutes. `.ci/run` samples
-every process under build/signoff once a second and prints the time by bench; processes shorter
-than a second are missed, so the table sums to less than the whole.
+The clean-clone CI run above took 162.5 CPU-minutes for `make test` (/usr/bin/time: 9693.9 s
+user and 53.7 s system), against the budget of 200 that lets 2 cores finish within 100 minutes, and
+84.6 minutes of wall time on its 2 cores for the whole of `.ci/run`. `.ci/run` samples every
+process under build/signoff once a second and prints the time by bench; processes shorter than a
+second are missed, so the table sums to less than the whole.
 
 | configuration | bench or check | CPU-minutes |
 |---|---|---|
-| hulver | lock (five corners) | 72.5 |
-| hulver | tune | 20.4 |
-| hulver | vco_mismatch | 12.6 |
-| hulver | cp | 11.0 |
-| hulver | faults (cp_mismatch again under the planted fault) | 9.0 |
-| hulver | loop | 8.5 |
-| hulver | counter_check | 6.2 |
-| hulver | phase_noise | 5.5 |
-| hulver | bias_startup | 3.3 |
-| hulver | vco_startup | 3.2 |
-| vco_core | vco_startup | 3.2 |
-| hulver | prescaler_start | 2.5 |
-| hulver | buffer | 1.5 |
-| hulver | pfd | 1.5 |
+| hulver | lock (five corners, each with its band search and its run to the release) | 64.4 |
+| hulver | tune | 18.2 |
+| hulver | faults (cp at five corners, loop at five corners and logic, under their planted faults) | 14.0 |
+| hulver | model_lock | 11.2 |
+| hulver | vco_mismatch | 11.0 |
+| hulver | cp | 7.8 |
+| hulver | loop | 6.8 |
+| hulver | phase_noise | 4.6 |
+| hulver | counter_check | 3.3 |
+| hulver | bias_startup | 3.0 |
+| vco_core | vco_startup | 2.8 |
+| hulver | vco_startup | 2.5 |
+| hulver | prescaler_start | 2.4 |
+| hulver | pfd | 1.3 |
+| hulver | buffer | 1.1 |
 | hulver | precharge | 1.0 |
-| hulver | standby | 0.5 |
+| hulver | standby | 0.4 |
 | vco_core | drc | 0.3 |
-| hulver | bias_mismatch | 0.2 |
-| hulver | vpre_loop, bias_loop; vco_core faults | under 0.1 each |
-| all | sampled | 163.0 |
+| hulver | flow | 0.2 |
+| hulver | bias_mismatch | 0.1 |
+| hulver | vpre_loop, bias_loop, cells; vco_core faults, cells | under 0.1 each |
+| all | sampled | 156.4 |
 
 The lock run alone at tt (`signoff sim signoff/hulver.toml lock --corner tt -j 1` at commit
-eda775d, nothing else running, timed by /usr/bin/time) took 13.5 CPU-minutes (810 s user, 2 s
-system), of which the band search is about 1.5.
+c62960f on 2026-12-24, on a core of its own beside the CI run above, timed by /usr/bin/time) took
+12.7 CPU-minutes (762.0 s user, 1.7 s system), its band search and its run to the release
+included, and printed the same figures as the CI run.
 
 ## Building and testing
 
@@ -346,7 +352,8 @@ While designing, one bench at one corner runs with
 `lock-reference`, `lock-cold` (the lock from a filter left at 0.1 V by a cold supply),
 `tune-wiring`, `crossings` and `start-phase` (the loop model's records). `make flow` runs the
 counter's flow bench alone, and `make datasheet RUN=CLONE` writes doc/datasheet.rst from a
-finished CI run in a clean clone.
+finished CI run in a clean clone; it draws its plots with gnuplot (Debian package gnuplot-nox),
+which `.ci/run` does not install, since CI does not write the datasheet.
 
 ## Documents
 
