@@ -139,19 +139,73 @@ listed below the table.
      - 26.197
      - 36.191
      - 19.277
-     - 31.133
+     - 31.134
      - 33.116
      - 25.13
      - 27.953
    * - ``phase_margin`` (``loop.phase_margin_deg``)
      - at least 45 deg
-     - 53.85
-     - 54.95
-     - 55.37
-     - 57.04
-     - 54.37
-     - 56.73
-     - 53.87
+     - 48
+     - 50.43
+     - 51.39
+     - 53.45
+     - 50.44
+     - 53.04
+     - 48.34
+   * - ``model_agreement`` (``model_lock.lock_error_pct``)
+     - at most 15 %
+     - 3.5
+     - **17.83 missed**
+     - **16.41 missed**
+     - **23.6 missed**
+     - 10.63
+     - 8.91
+     - 2.8
+   * - ``logic_bench`` (``logic.failures``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``logic_reset`` (``logic.unknown_outputs``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``flow_routed`` (``flow.route_violations``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``flow_setup`` (``flow.setup_slack_ns``)
+     - at least 0 ns
+     - 1.5362
+     - 1.5362
+     - 1.5362
+     - 1.5362
+     - 1.5362
+     - 1.5362
+     - 1.5362
+   * - ``flow_hold`` (``flow.hold_slack_ns``)
+     - at least 0 ns
+     - 0.1128
+     - 0.1128
+     - 0.1128
+     - 0.1128
+     - 0.1128
+     - 0.1128
+     - 0.1128
    * - ``bias_stability`` (``bias_loop.phase_margin_deg``)
      - at least 60 deg
      - 90.92
@@ -172,13 +226,13 @@ listed below the table.
      - 7.52
    * - ``precharge_start`` (``precharge.start_error_mv``)
      - at most 50 mV
-     - 12.508
+     - 12.652
      - 8.7757
      - 10.717
-     - 13.89
+     - 13.889
      - 11.003
-     - 12.527
-     - 4.0386
+     - 12.526
+     - 4.0298
    * - ``pfd_reset_min`` (``pfd.reset_ps``)
      - at least 120 ps
      - 264.49
@@ -208,12 +262,12 @@ listed below the table.
      - 159.95
    * - ``standby_reference`` (``standby.ref_standby_ua``)
      - at most 1 uA
-     - 0.002591
-     - 0.000279
-     - 0.000184
-     - 0.0001878
+     - 0.002592
+     - 0.000278
+     - 0.000185
+     - 0.0001876
      - 0.000682
-     - 0.0002162
+     - 0.0002157
      - 0.000807
    * - ``replica_stability`` (``buffer.replica_margin_deg``)
      - at least 60 deg
@@ -317,16 +371,23 @@ sample must hold is marked outside in bold, and a statistic's limit is shown for
 
 Every run gave its figures.
 
+These rows are judged by the specification at fewer corners than the others, each at its corners'
+own supply and temperature: ``model_agreement`` at tt (the specification compares model and
+transistors at typical); ``logic_bench`` at tt (logic is judged by its own simulators, not at an
+analog corner); ``logic_reset`` at tt (logic is judged by its own simulators, not at an analog
+corner); ``flow_routed`` at tt (the flow script runs its own slow and fast timing corners);
+``flow_setup`` at tt (the flow script runs its own slow and fast timing corners); ``flow_hold`` at
+tt (the flow script runs its own slow and fast timing corners). Their figures at the crossings are a
+record of how far they hold beyond those conditions, and a figure outside the limit is still marked
+missed and counted.
+
 The benches whose names begin with lock are the whole loop and were not run at the crossings, so
 these rows are not in the table: lock_typical, lock, supply_current, reference_spur, vtune_lock.
-
-These rows have no bench in the configuration yet and are not in the table either: model_agreement,
-logic_bench, logic_reset, flow_routed, flow_setup, flow_hold.
 
 Run
 ---
 
-The table was made by ``make crossings``, started on 2026-12-24 00:08 UTC. For every bench and
+The table was made by ``make crossings``, started on 2026-12-24 08:21 UTC. For every bench and
 crossing it ran ``signoff sim signoff/hulver.toml BENCH OPTIONS --samples 0 -j 1 --out
 build/crossings/CROSSING/BENCH``, with the options of the table of crossings, and then ``tclsh
 scripts/crossings.tcl table``.

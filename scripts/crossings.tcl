@@ -208,7 +208,10 @@ proc crossings::spec_row {section file} {
         max [need $section max number $file {}] \
         samples [need $section samples number $file 0] \
         statistic [need $section statistic string $file {}] \
-        stretch [need $section stretch boolean $file 0]]
+        stretch [need $section stretch boolean $file 0] \
+        corners [need $section corners array $file {}] \
+        reason [need $section reason string $file {}] \
+        crossing [dict exists $section keys at]]
 }
 
 # a key of a section, of the given toml type; without a default the key
@@ -608,6 +611,13 @@ proc crossings::write_table {config folder crossings output made} {
     } else {
         lappend text [wrap "Every run gave its figures."] ""
     }
+    set fewer [fewer_corners $config [concat $judged $sampled]]
+    if {[llength $fewer]} {
+        lappend text [wrap "These rows are judged by the specification at fewer corners than the\
+            others, each at its corners' own supply and temperature: [join $fewer {; }]. Their\
+            figures at the crossings are a record of how far they hold beyond those conditions,\
+            and a figure outside the limit is still marked missed and counted."] ""
+    }
     if {[llength $whole_loop]} {
         lappend text [wrap "The benches whose names begin with lock are the whole loop and were\
             not run at the crossings, so these rows are not in the table:\
@@ -624,6 +634,29 @@ proc crossings::write_table {config folder crossings output made} {
     puts -nonewline $handle [join $text \n]
     close $handle
     return $bad
+}
+
+# rows among names that name fewer corners than the configuration has and no
+# supply or temperature of their own, each as "name at corners (reason)"
+proc crossings::fewer_corners {config names} {
+    set all [dict keys [dict get $config corners]]
+    set found {}
+    foreach name $names {
+        set row [dict get $config rows $name]
+        set corners [dict get $row corners]
+        if {![llength $corners] || [dict get $row crossing]} {
+            continue
+        }
+        if {[llength [lmap corner $all {expr {$corner in $corners ? [continue] : $corner}}]] == 0} {
+            continue
+        }
+        set entry "``$name`` at [join $corners {, }]"
+        if {[dict get $row reason] ne ""} {
+            append entry " ([rst_escape [dict get $row reason]])"
+        }
+        lappend found $entry
+    }
+    return $found
 }
 
 proc crossings::rst_escape {text} {

@@ -161,5 +161,23 @@ test crossings-27 {the table marks misses and failures and counts them} -body {
         [regexp {not in the table: lock\.} $text] [string match "*made here*" $text]
 } -result {4 1 1 1 1}
 
+test crossings-28 {rows at fewer corners are named below the table, crossings of their own are not} -body {
+    set fewer [crossings::load_config crossings_fewer.toml $cases]
+    set fewer_runs [make_runs [file join [temporaryDirectory] crossings_fewer_runs] fast_1v32_m20c {
+        pfd crossings_pfd_fewer_run.txt crossings_fewer_values.csv
+        cp crossings_cp_run.txt crossings_empty_values.csv
+        tune crossings_tune_run.txt crossings_empty_values.csv
+    }]
+    set fewer_output [file join [temporaryDirectory] crossings_fewer.rst]
+    set bad [crossings::write_table $fewer $fewer_runs {fast_1v32_m20c:fast:temp=-20} $fewer_output "made here"]
+    set handle [open $fewer_output r]
+    set text [string map {\n " "} [read $handle]]
+    close $handle
+    file delete -force $fewer_runs $fewer_output
+    list $bad [crossings::fewer_corners $fewer [dict keys [dict get $fewer rows]]] \
+        [regexp {\*\*104.2 missed\*\*.*\*\*104.2 missed\*\*} $text] \
+        [regexp {fewer corners than the others, each at its corners' own supply and temperature: ``pfd_typical`` at tt \(judged at typical\)\.} $text]
+} -result {5 {{``pfd_typical`` at tt (judged at typical)}} 1 1}
+
 file delete -force $runs $stopped $output
 cleanupTests

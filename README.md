@@ -159,18 +159,48 @@ no periodic noise analysis.
 
 Both plots come from the CI run above (doc/datasheet.rst has them with their captions).
 
-The supply and temperature crossings of the locked corners (ff at 1.08 V and 85 C, ss at 1.32 V
-and 85 C, ff at -20 C, and tt at both supply ends and both temperature ends) are in
-doc/crossings.rst, from `make crossings`, which runs every bench but the whole-loop lock once at
-each crossing, outside CI. Its run, started on 2026-12-24 00:08 UTC on the netlists of commit
-80f0910, met every row at every crossing. An earlier run had found the prescaler's second stage
-losing half periods at tt, 1.08 V, 85 C and ss, 1.32 V, 85 C; the fix is in doc/failures.rst
-(prescaler second stage at the hot crossings), and those crossings, with ss at 1.08 V and 85 C,
-are now rows of the configuration (prescaler_hot_low_supply, prescaler_slow_hot). The standby
-bench's solver settings changed after that run (commit eda775d); `signoff sim` of that bench at
-the seven crossings with the new settings gave the same figures within 2 pA. The loop bench's
-margin now includes the pump's load on the filter (commit f13233f, doc/failures.rst), and its
-crossings were not run again, so doc/crossings.rst keeps the margins of the earlier method.
+The supply and temperature crossings of the locked corners (ff at 1.08 V and 85 C, ss at 1.32 V and
+85 C, ff at -20 C, and tt at both supply ends and both temperature ends) are in doc/crossings.rst,
+from the steps of `make crossings`, which runs every bench but the whole-loop lock once at each
+crossing, outside CI. Its last run started on 2026-12-24 08:21 UTC on the netlists of commit
+c62960f; its commands were those of the Makefile, run as two commands beside two decks (up to six
+simulations at once, on six cores) where the Makefile runs one command or two decks at a time. The
+phase margin by the loop bench's present method is at least 48.0 degrees (fast_1v08_85c), and every
+row judged at every corner holds at every crossing. model_agreement, which the specification judges
+at tt alone, reads 17.8% at slow_1v32_85c, 16.4% at fast_1v32_m20c and 23.6% at tt_1v08_m20c against
+its 15%, and 2.8 to 10.6% at the other four. These are records beyond the row's conditions, and the
+table marks them missed. The lock time that the model and the transistors are compared on is the end
+of the last span of one reference period's vco cycles, counted back from the end of the run, whose
+mean error exceeds 200 ppm. Where the loop's tail lingers near 200 ppm, a small difference in the
+settling moves that end by several periods: at fast_1v32_m20c the transistors' error, read once a
+reference period from the transistor run of that crossing, stays between 190 and 260 ppm from 1.26
+to 1.64 us. The other two crossings' traces were not read.
+
+An earlier run had found the prescaler's second stage losing half periods at tt, 1.08 V, 85 C and
+ss, 1.32 V, 85 C; the fix is in doc/failures.rst (prescaler second stage at the hot crossings), and
+those crossings, with ss at 1.08 V and 85 C, are now rows of the configuration
+(prescaler_hot_low_supply, prescaler_slow_hot).
+
+The whole-loop lock bench also ran once at each crossing, outside `make crossings`
+(`signoff sim signoff/hulver.toml lock --corner CORNER --at ... --samples 0 -j 1`, each on a core
+of its own, started 2026-12-24 09:40 UTC at commit 3617561, whose netlists are those of c62960f):
+
+| crossing | lock error (ppm) | lock time (us) | band | vtune_lock (V) | supply current (mA) | reference spur (dBc) |
+|---|---|---|---|---|---|---|
+| fast_1v08_85c | 6.8 | 0.99 | 2 | 0.455 | 5.58 | -70.7 |
+| slow_1v32_85c | 30.3 | 1.16 | 1 | 0.798 | 4.60 | -51.2 |
+| fast_1v32_m20c | 114.9 | 1.51 | 3 | 0.840 | 6.05 | -53.7 |
+| tt_1v08_m20c | 41.9 | 1.06 | 2 | 0.558 | 5.03 | -61.2 |
+| tt_1v08_85c | 81.7 | 1.34 | 2 | 0.649 | 4.88 | -55.0 |
+| tt_1v32_m20c | 2.0 | 1.20 | 2 | 0.799 | 5.30 | -71.8 |
+| tt_1v32_85c | 40.7 | 1.27 | 1 | 0.654 | 5.18 | -54.4 |
+
+The lock rows (at most 200 ppm), vtune_lock (0.3 to 0.85 V) and the stretch spur (at most -50 dBc)
+hold at every crossing. Their margins are thinnest at fast_1v32_m20c, where the loop picks band 3
+and settles with vtune_lock 10 mV inside its upper limit and the error at 115 ppm, and at
+slow_1v32_85c for the spur (1.2 dB). The supply current is judged at tt alone; at ff, 1.32 V and -20
+C the whole IP draws 6.05 mA against the 6 mA that holds at tt, and 5.92 mA at the fast corner (ff,
+1.32 V, 85 C). None of these runs is part of the sign-off.
 
 ## Loop model
 
@@ -262,34 +292,35 @@ The whole-loop lock run uses the trapezoidal rule with a 35 ps maximum step, rel
 and its start-up noise source stops at 150 ns. `make lock-reference` runs the same bench with Gear
 integration at 15 ps and reltol 1e-4, as the first cut did.
 
-At tt the two settings give (lock run from the CI run of commit eda775d; reference from
-`make lock-reference` at commit 80f0910 on 2026-12-24, with `-j 1`; the bench's netlists were the
-same):
+At tt the two settings give (lock run from the CI run above; reference from `make lock-reference`
+at commit 3617561 on 2026-12-24, whose netlists and benches are those of c62960f, with `-j 1`;
+both place the release at the worst phase as the lock bench does):
 
 | figure | lock run | reference | row |
 |---|---|---|---|
-| freq_error_ppm | 25.7 | 2.4 | lock, lock_typical: at most 200 |
-| lock_time_us | 1.231 | 1.231 | none (the 1.5 us of the specification is the start of the window) |
+| freq_error_ppm | 26.9 | 2.1 | lock, lock_typical: at most 200 |
+| lock_time_us | 1.231 | 1.196 | none (the 1.5 us of the specification is the start of the window) |
 | idd_ma | 5.108 | 5.108 | supply_current: at most 6 |
-| spur_dbc | -66.4 | -65.9 | reference_spur, stretch: at most -50 |
+| spur_dbc | -66.4 | -66.0 | reference_spur, stretch: at most -50 |
 | vtune_lock_v | 0.718 | 0.710 | vtune_lock: 0.3 to 0.85 |
-| band picked, first_fb_offset_ns | 2, 0.19 | 2, 0.11 | none |
+| band picked, first_fb_offset_ns | 2, 0.42 | 2, 0.38 | none |
+| release phase achieved (target 0.8), vco frequency before start (MHz) | 0.783, 902.3 | 0.784, 903.0 | none |
 
-Lock time, supply current and band agree to the printed digits and the spur within 0.5 dB. The
-frequency error differs by 23 ppm, 12% of its limit: over 1.5 to 2.0 us the loop is still ringing
-out by tens of ppm, and 23 ppm is 12 ps of phase over the 0.5 us window, so the figure follows the
-small differences in the settling. Both runs hold the row with more than 170 ppm to spare, but the
-row's margin is read to about 25 ppm, not to the printed digits. The trapezoidal rule at 35 ps
-slows the tank by about 0.15% at the same vtune (8.8 mV at 155 MHz/V), which the loop takes out
-with that much more vtune: the lock run's vtune_lock is the higher of the two, so it reads that
-row's upper margin on the safe side.
+Band and supply current agree to the printed digits and the spur within 0.4 dB. The lock time is
+read once a reference period, and the two differ by one period (34.9 ns). The frequency error
+differs by 25 ppm, 12% of its limit: over 1.5 to 2.0 us the loop is still ringing out by tens of
+ppm, and 25 ppm is 12 ps of phase over the 0.5 us window, so the figure follows the small
+differences in the settling. Both runs hold the row with more than 170 ppm to spare, but the row's
+margin is read to about 25 ppm, not to the printed digits. The trapezoidal rule at 35 ps slows the
+tank by about 0.15% at the same vtune (8.8 mV at 155 MHz/V), which the loop takes out with that much
+more vtune: the lock run's vtune_lock is the higher of the two, so it reads that row's upper margin
+on the safe side. The reference run took 27.4 CPU-minutes (1643.6 s user, 2.5 s system), the lock
+run 12.7.
 
-`make lock-cold` (the same run settings, the filter starting at 0.1 V; run at commit 91d608c on
-2026-12-24) locks at tt with 36.3 ppm, a lock time of 1.27 us and a spur of -62.8 dBc.
-
-Both comparisons were made before the lock run placed its release at the worst phase, with en at
-0.6 ns and ref unshifted, and were not run again since. At tt the placed run of the CI run above
-gives the same lock time and supply current as the CI run of eda775d and an error 1.2 ppm higher.
+`make lock-cold` (the same run settings, the filter starting at 0.1 V; its bench run at commit
+3617561 on 2026-12-24 as `signoff sim signoff/hulver.toml lock_cold --corner tt -j 1`) locks at tt
+with 35.8 ppm, a lock time of 1.231 us, vtune_lock 0.718 V and a spur of -62.9 dBc, the release
+placed at phase 0.790 against its target of 0.8.
 
 ## CPU time
 
