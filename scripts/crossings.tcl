@@ -647,7 +647,13 @@ proc crossings::fewer_corners {config names} {
         if {![llength $corners] || [dict get $row crossing]} {
             continue
         }
-        if {[llength [lmap corner $all {expr {$corner in $corners ? [continue] : $corner}}]] == 0} {
+        set missing 0
+        foreach corner $all {
+            if {$corner ni $corners} {
+                set missing 1
+            }
+        }
+        if {!$missing} {
             continue
         }
         set entry "``$name`` at [join $corners {, }]"
