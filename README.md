@@ -328,7 +328,11 @@ The clean-clone CI run above took 162.5 CPU-minutes for `make test` (/usr/bin/ti
 user and 53.7 s system), against the budget of 200 that lets 2 cores finish within 100 minutes, and
 84.6 minutes of wall time on its 2 cores for the whole of `.ci/run`. `.ci/run` samples every
 process under build/signoff once a second and prints the time by bench; processes shorter than a
-second are missed, so the table sums to less than the whole.
+second are missed, so the table sums to less than the whole. A later clean-clone `.ci/run` of
+commit f420c80 (the same benches and netlists; the crossings table's generator and the documents
+differ), unpinned on the machine's 8 cores on 2026-12-24, ended SIGNOFF PASS on both
+configurations in 31.6 minutes, and its `make test` took 175.8 CPU-minutes (10489.9 s user,
+58.3 s system): more CPU time than on 2 cores for the same work, and also within 200.
 
 | configuration | bench or check | CPU-minutes |
 |---|---|---|
