@@ -371,15 +371,15 @@ sample must hold is marked outside in bold, and a statistic's limit is shown for
 
 Every run gave its figures.
 
-These rows are judged by the specification at fewer corners than the others, each at its corners'
-own supply and temperature: ``model_agreement`` at tt (the specification compares model and
-transistors at typical); ``logic_bench`` at tt (logic is judged by its own simulators, not at an
-analog corner); ``logic_reset`` at tt (logic is judged by its own simulators, not at an analog
-corner); ``flow_routed`` at tt (the flow script runs its own slow and fast timing corners);
-``flow_setup`` at tt (the flow script runs its own slow and fast timing corners); ``flow_hold`` at
-tt (the flow script runs its own slow and fast timing corners). Their figures at the crossings are a
-record of how far they hold beyond those conditions, and a figure outside the limit is still marked
-missed and counted.
+These rows are judged at fewer corners than the others, each at its corners' own supply and
+temperature: ``model_agreement`` at tt (the specification compares model and transistors at
+typical); ``logic_bench`` at tt (logic is judged by its own simulators, not at an analog corner);
+``logic_reset`` at tt (logic is judged by its own simulators, not at an analog corner);
+``flow_routed`` at tt (the flow script runs its own slow and fast timing corners); ``flow_setup`` at
+tt (the flow script runs its own slow and fast timing corners); ``flow_hold`` at tt (the flow script
+runs its own slow and fast timing corners). Their figures at the crossings are a record of how far
+they hold beyond those conditions, and a figure outside the limit is still marked missed and
+counted.
 
 The benches whose names begin with lock are the whole loop and were not run at the crossings, so
 these rows are not in the table: lock_typical, lock, supply_current, reference_spur, vtune_lock.

@@ -613,10 +613,10 @@ proc crossings::write_table {config folder crossings output made} {
     }
     set fewer [fewer_corners $config [concat $judged $sampled]]
     if {[llength $fewer]} {
-        lappend text [wrap "These rows are judged by the specification at fewer corners than the\
-            others, each at its corners' own supply and temperature: [join $fewer {; }]. Their\
-            figures at the crossings are a record of how far they hold beyond those conditions,\
-            and a figure outside the limit is still marked missed and counted."] ""
+        lappend text [wrap "These rows are judged at fewer corners than the others, each at\
+            its corners' own supply and temperature: [join $fewer {; }]. Their figures\
+            at the crossings are a record of how far they hold beyond those conditions, and a\
+            figure outside the limit is still marked missed and counted."] ""
     }
     if {[llength $whole_loop]} {
         lappend text [wrap "The benches whose names begin with lock are the whole loop and were\

@@ -176,7 +176,7 @@ test crossings-28 {rows at fewer corners are named below the table, crossings of
     file delete -force $fewer_runs $fewer_output
     list $bad [crossings::fewer_corners $fewer [dict keys [dict get $fewer rows]]] \
         [regexp {\*\*104.2 missed\*\*.*\*\*104.2 missed\*\*} $text] \
-        [regexp {fewer corners than the others, each at its corners' own supply and temperature: ``pfd_typical`` at tt \(judged at typical\)\.} $text]
+        [regexp {These rows are judged at fewer corners than the others, each at its corners' own supply and temperature: ``pfd_typical`` at tt \(judged at typical\)\.} $text]
 } -result {5 {{``pfd_typical`` at tt (judged at typical)}} 1 1}
 
 file delete -force $runs $stopped $output

@@ -293,8 +293,9 @@ and its start-up noise source stops at 150 ns. `make lock-reference` runs the sa
 integration at 15 ps and reltol 1e-4, as the first cut did.
 
 At tt the two settings give (lock run from the CI run above; reference from `make lock-reference`
-at commit 3617561 on 2026-12-24, whose netlists and benches are those of c62960f, with `-j 1`;
-both place the release at the worst phase as the lock bench does):
+started 2026-12-24 08:20 UTC on the tree of commit c62960f, its documents being edited and its
+benches and netlists unchanged, with `-j 1`; both place the release at the worst phase as the
+lock bench does):
 
 | figure | lock run | reference | row |
 |---|---|---|---|
@@ -317,10 +318,10 @@ more vtune: the lock run's vtune_lock is the higher of the two, so it reads that
 on the safe side. The reference run took 27.4 CPU-minutes (1643.6 s user, 2.5 s system), the lock
 run 12.7.
 
-`make lock-cold` (the same run settings, the filter starting at 0.1 V; its bench run at commit
-3617561 on 2026-12-24 as `signoff sim signoff/hulver.toml lock_cold --corner tt -j 1`) locks at tt
-with 35.8 ppm, a lock time of 1.231 us, vtune_lock 0.718 V and a spur of -62.9 dBc, the release
-placed at phase 0.790 against its target of 0.8.
+`make lock-cold` (the same run settings, the filter starting at 0.1 V; its bench run beside the
+reference, on the same tree, as `signoff sim signoff/hulver.toml lock_cold --corner tt -j 1`) locks
+at tt with 35.8 ppm, a lock time of 1.231 us, vtune_lock 0.718 V and a spur of -62.9 dBc, the
+release placed at phase 0.790 against its target of 0.8.
 
 ## CPU time
 
@@ -338,7 +339,7 @@ configurations in 31.6 minutes, and its `make test` took 175.8 CPU-minutes (1048
 |---|---|---|
 | hulver | lock (five corners, each with its band search and its run to the release) | 64.4 |
 | hulver | tune | 18.2 |
-| hulver | faults (cp at five corners, loop at five corners and logic, under their planted faults) | 14.0 |
+| hulver | faults (cp at five corners with its 20 mismatch samples each, loop at five corners, and logic, each under its planted fault) | 14.0 |
 | hulver | model_lock | 11.2 |
 | hulver | vco_mismatch | 11.0 |
 | hulver | cp | 7.8 |
