@@ -16,7 +16,7 @@ vm_cp icp icp_load 0
 vm_amp iamp iamp_load 0
 
 * vco with its coil, band held mid-range
-xvco vdd 0 tank_p tank_n vtune vdd 0 ivco_load vco_core
+xvco vdd 0 tank_p tank_n vtune vdd 0 ivco_load 0 vco_core
 xcoil tank_p tank_n vdd coil
 
 * divider chain held in reset, as before the first ref edges

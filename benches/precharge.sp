@@ -8,7 +8,7 @@ rband1 band1_source band1 1k
 vband0 band0_source 0 0
 rband0 band0_source band0 1k
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
-xvco vdd 0 lo_p lo_n vtune band1 band0 ivco vco_core
+xvco vdd 0 lo_p lo_n vtune band1 band0 ivco start vco_core
 xcoil lo_p lo_n vdd coil
 xwire_p lo_p 0 cparasitic C=100f
 xwire_n lo_n 0 cparasitic C=100f

@@ -20,7 +20,7 @@ vtune_source vtune_drive 0 0.3
 rtune vtune_drive vtune 1.4k
 
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
-xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
+xvco vdd 0 tank_p tank_n vtune band1 band0 ivco start vco_core
 xcoil tank_p tank_n vdd coil
 * wiring outside the drawn core, as in hulver_pll
 xwire_p tank_p 0 cparasitic C=100f

@@ -2,14 +2,15 @@ vco start-up from enable, loaded by the prescaler, started by its own seeded tan
 
 vsupply vdd 0 {vdd}
 
-* enable from a cmos driver; an exponential edge and start held high, because
-* a pwl corner while the core is unbiased stopped ss and ff runs with
-* timestep too small
+* enable from a cmos driver; an exponential edge, because a pwl corner while
+* the core is unbiased stopped ss and ff runs with timestep too small
 ven en_source 0 exp(0 {vdd} 10n 60p 1 1n)
 ren en_source en 1k
 
-* prescaler dividing; lowest band, the slowest to grow
-vstart start_source 0 {vdd}
+* start at the earliest that the start timer gives, 140 ns after en, which
+* opens the tail filter's bypass and releases the prescaler; lowest band, the
+* slowest to grow
+vstart start_source 0 pwl(0 0 150n 0 150.1n {vdd})
 rstart start_source start 1k
 vband1 band1_source 0 {vdd}
 rband1 band1_source band1 1k
@@ -26,7 +27,7 @@ rtune vtune_drive vtune 1.4k
 .include build/netlist/prescaler.spice
 
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
-xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
+xvco vdd 0 tank_p tank_n vtune band1 band0 ivco start vco_core
 xcoil tank_p tank_n vdd coil
 * wiring outside the drawn core, as in hulver_pll
 xwire_p tank_p 0 cparasitic C=100f

@@ -414,11 +414,12 @@ C {sg13g2_pr/cap_cpara.sym} 2040 760 0 0 {name=Cnbias model=cparasitic C=20f spi
 N 2040 790 2040 810 {lab=vss}
 C {lab_pin.sym} 2040 810 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 2120 680 0 1 {name=l119 lab=nbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mout_vco l=0.5u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mout_vco l=0.5u w=4u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
 N 20 1270 20 1250 {lab=vdd}
 C {lab_pin.sym} 20 1250 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=pbias}
-T {50 uA} 0 1200 0 0 0.2 0.2 {}
+T {200 uA, so that the tail filter
+charges within the start-up} 0 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=Mout_div l=0.5u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 N 220 1270 220 1250 {lab=vdd}
 C {lab_pin.sym} 220 1250 0 1 {name=l125 lab=vdd}

@@ -1,7 +1,7 @@
 * hulver_pll: the synthesizer's top level, blocks only
 .subckt hulver_pll vdd vss en ref band1 band0 lo_p lo_n
 xbias vdd vss en ivco idiv iconv icp iamp vpre bias
-xvco vdd vss lo_p lo_n vtune band1 band0 ivco vco_core
+xvco vdd vss lo_p lo_n vtune band1 band0 ivco start vco_core
 xcoil lo_p lo_n vdd coil
 * wiring outside the drawn core, estimated: coil leads 30 fF, prescaler feed 20 fF and
 * transmitter feed 50 fF a side

@@ -19,7 +19,7 @@ N 300 -100 300 90 {}
 N 300 90 300 120 {}
 N -700 450 0 450 {}
 N 0 450 200 450 {}
-N 200 450 640 450 {}
+N 200 450 920 450 {}
 T {pair and tail} -440 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 150 0 1 {name=M1 w=40u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -260 150 -200 150 {}
@@ -43,34 +43,86 @@ N 308 150 308 200 {}
 N 308 200 350 200 {}
 C {lab_pin.sym} 350 200 0 1 {name=l2 lab=vss}
 T {matched to M1} 390 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 300 0 1 {name=Mtail w=80u l=0.5u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 300 0 1 {name=Mtail w=160u l=1u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 230 0 270 {}
 N 0 300 0 330 {}
 N 0 330 0 450 {}
 N 40 300 200 300 {}
-N 200 300 460 300 {}
-T {40 x Mdiode, 2 mA} -170 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 330 0 0 {name=Mdiode w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 640 330 640 360 {}
-N 640 360 640 450 {}
-N 640 270 640 300 {}
-N 640 270 580 270 {}
-N 580 270 580 330 {}
-N 580 330 600 330 {}
-N 640 180 640 270 {}
-N 640 130 640 180 {}
-N 580 130 640 130 {}
-T {50 uA reference} 660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 240 0 0 {name=Rfilt w=0.5e-6 l=20e-6 b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 460 210 460 180 {}
-N 460 180 640 180 {}
-N 460 270 460 300 {}
-T {10 kohm, mirror noise
-pole at 27 MHz} 450 255 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 360 0 0 {name=Cfilt w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
+N 200 300 360 300 {}
+N 360 300 600 300 {}
+N 600 300 700 300 {}
+T {10 x Mdiode, 2 mA; 160 um2 of gate
+for its own flicker noise} -250 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 360 0 0 {name=Cfilt w=28.5e-6 l=28.5e-6 m=8 model=cap_cmim spiceprefix=X}
 N 200 300 200 330 {}
 N 200 390 200 450 {}
-T {0.6 pF} 215 392 0 0 0.2 0.2 {}
+T {10 pF, eight plates} 215 392 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 240 0 0 {name=Rfilt w=0.5u l=900u model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 700 210 700 180 {}
+N 700 270 700 300 {}
+T {2.4 Mohm: pole near 6 kHz, its
+own noise 17 pA at the tail} 720 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 240 0 1 {name=Mbypass_n w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 360 210 360 180 {}
+N 360 270 360 300 {}
+N 360 240 340 240 {}
+C {lab_pin.sym} 340 240 0 0 {name=l13 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 240 0 1 {name=Mbypass_p w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 600 210 600 180 {}
+N 600 270 600 300 {}
+N 600 240 600 210 {}
+T {short Rfilt until start, so the
+filter charges within the start-up;
+well on ivco, because at 1.08 V
+body effect left it nearly off} 720 300 0 0 0.2 0.2 {}
+N 360 180 600 180 {}
+N 600 180 700 180 {}
+N 700 180 920 180 {}
+T {start buffer} 400 480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 550 0 0 {name=Mstartb_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 460 550 460 520 {}
+N 460 520 460 500 {}
+C {lab_pin.sym} 460 500 0 1 {name=l14 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 640 0 0 {name=Mstartb_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 460 640 460 670 {}
+N 460 670 460 690 {}
+C {lab_pin.sym} 460 690 0 1 {name=l15 lab=vss}
+N 460 580 460 595 {}
+N 460 595 460 610 {}
+N 420 550 420 595 {}
+N 420 595 420 640 {}
+N 380 595 420 595 {}
+N 460 595 490 595 {}
+N 490 595 520 595 {}
+N 490 595 490 240 {}
+N 400 240 490 240 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 550 0 0 {name=Mstartd_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 560 550 560 520 {}
+N 560 520 560 500 {}
+C {lab_pin.sym} 560 500 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 640 0 0 {name=Mstartd_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 560 640 560 670 {}
+N 560 670 560 690 {}
+C {lab_pin.sym} 560 690 0 1 {name=l17 lab=vss}
+N 560 580 560 595 {}
+N 560 595 560 610 {}
+N 520 550 520 595 {}
+N 520 595 520 640 {}
+N 560 595 660 595 {}
+N 660 595 660 240 {}
+N 640 240 660 240 {}
+T {2 fF on start} 580 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=Mdiode w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 330 920 360 {}
+N 920 360 920 450 {}
+N 920 270 920 300 {}
+N 920 270 860 270 {}
+N 860 270 860 330 {}
+N 860 330 880 330 {}
+N 920 180 920 270 {}
+N 920 130 920 180 {}
+N 860 130 920 130 {}
+T {200 uA reference} 940 380 0 0 0.2 0.2 {}
 T {varactors} -120 -190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -100 0 0 {name=Mvar_p w=680u l=0.5u ng=68 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -300 -100 -200 -100 {}
@@ -206,4 +258,5 @@ C {iopin.sym} 300 -520 0 1 {name=p4 lab=tank_n}
 C {ipin.sym} -60 -10 0 0 {name=p5 lab=vtune}
 C {ipin.sym} -700 -30 0 0 {name=p6 lab=band1}
 C {ipin.sym} -700 -330 0 0 {name=p7 lab=band0}
-C {ipin.sym} 580 130 0 0 {name=p8 lab=ivco}
+C {ipin.sym} 860 130 0 0 {name=p8 lab=ivco}
+C {ipin.sym} 380 595 0 0 {name=p9 lab=start}

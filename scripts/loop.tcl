@@ -236,7 +236,7 @@ vdnb dnb 0 {vdd}
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
 xcp vdd 0 up upb dn dnb start icp iamp vpre vcp vc2 cp
 xfilter vcp vc2 vtune 0 loop_filter
-xvco vdd 0 tank_p tank_n vtune band1 band0 ivco vco_core
+xvco vdd 0 tank_p tank_n vtune band1 band0 ivco start vco_core
 xcoil tank_p tank_n vdd coil
 vhold_vcp vcp 0 dc @VPRE@ ac {on_vcp}
 vhold_vc2 vc2 0 dc @VPRE@ ac {on_vc2}

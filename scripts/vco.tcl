@@ -41,7 +41,9 @@ proc vco::kick_sigma {celsius ohm step} {
 }
 
 # loaded vco with its coil, the prescaler dividing and the lo load; en, start
-# and the band pins come from cmos-like sources through 1 kohm
+# and the band pins come from cmos-like sources through 1 kohm. start rises
+# once the bias and the tail filter have settled, as the start timer does in
+# the loop, since the core's tail filter holds its gate from then on.
 proc vco::circuit {band vtune_node {enable {}}} {
     variable kick_step
     variable tank_ohm
@@ -62,7 +64,7 @@ proc vco::circuit {band vtune_node {enable {}}} {
 vsupply vdd 0 {vdd}
 ven en_source 0 @ENABLE@
 ren en_source en 1k
-vstart start_source 0 pwl(0 0 2n 0 2.2n {vdd})
+vstart start_source 0 pwl(0 0 70n 0 70.2n {vdd})
 rstart start_source start 1k
 vband1 band1_source 0 @BAND1@
 rband1 band1_source band1 1k
@@ -70,7 +72,7 @@ vband0 band0_source 0 @BAND0@
 rband0 band0_source band0 1k
 
 xbias vdd 0 en ivco idiv iconv icp iamp vpre bias
-xvco vdd 0 tank_p tank_n @VTUNE@ band1 band0 ivco vco_core
+xvco vdd 0 tank_p tank_n @VTUNE@ band1 band0 ivco start vco_core
 xcoil tank_p tank_n vdd coil
 xwire_p tank_p 0 cparasitic C=@WIRE@
 xwire_n tank_n 0 cparasitic C=@WIRE@
