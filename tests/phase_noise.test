@@ -137,4 +137,99 @@ test phase_noise-devices-5 {inner nets named by number, as the merged extraction
         ".ends"} \n]
 } -result {onoise_n.xvco.xm1.nsg13_lv_nmos onoise_n.xvco.xm2.nsg13_lv_nmos onoise_n.xvco.xm5.nsg13_lv_nmos onoise_n.xvco.xm14.nsg13_lv_nmos onoise_n.xvco.x100.nr1}
 
+test phase_noise-devices-6 {an rhigh filter in series segments, and the tail found by its channel ends} -body {
+    phase_noise::devices [join {
+        ".subckt vco_core vdd vss tank_p tank_n vtune band1 band0 ivco start"
+        "XM1 tank_p tank_n tail vss sg13_lv_nmos w=40u l=0.13u ng=20 m=1"
+        "XM2 tank_n tank_p tail vss sg13_lv_nmos w=40u l=0.13u ng=20 m=1"
+        "XMtail tail tailg vss vss sg13_lv_nmos w=160u l=1u ng=40 m=1"
+        "XRfilt1 ivco mid vss rhigh w=0.5u l=450u m=1 b=0"
+        "XRfilt2 mid tailg vss rhigh w=0.5u l=450u m=1 b=0"
+        "XMbypass_n ivco startb tailg vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1"
+        "XMdiode ivco ivco vss vss sg13_lv_nmos w=16u l=1u ng=4 m=1"
+        "XMsw0_p b0_p band0 vss vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1"
+        ".ends"} \n]
+} -result {onoise_n.xvco.xm1.nsg13_lv_nmos onoise_n.xvco.xm2.nsg13_lv_nmos onoise_n.xvco.xmtail.nsg13_lv_nmos onoise_n.xvco.xmdiode.nsg13_lv_nmos onoise_n.xvco.xrfilt1.nr1 onoise_n.xvco.xrfilt2.nr1}
+
+test phase_noise-tail-1 {tail term at the landed design's tt figures} -body {
+    near [phase_noise::tail_term -4.7e9 [expr {0.98e-9 ** 2}] 1e6] -109.74 0.01
+} -result 1
+
+test phase_noise-tail-2 {the term is half of K_I^2 S_I / fm^2, and falls 20 dB a decade} -body {
+    set one [phase_noise::tail_term 5e9 1e-21 1e6]
+    set full [expr {10.0 * log10(25e18 * 1e-21 / 1e12)}]
+    set decade [phase_noise::tail_term 5e9 1e-21 1e7]
+    list [near [expr {$full - $one}] 3.0103 0.001] [near [expr {$one - $decade}] 20.0 0.001]
+} -result {1 1}
+
+test phase_noise-tail-3 {a sensitivity of either sign gives the same term} -body {
+    expr {[phase_noise::tail_term -5e9 1e-21 1e6] == [phase_noise::tail_term 5e9 1e-21 1e6]}
+} -result 1
+
+test phase_noise-tail-4 {no tail noise fails} -body {
+    phase_noise::tail_term 5e9 0 1e6
+} -returnCodes error -match glob -result {*must be positive*}
+
+test phase_noise-sensitivity-1 {frequency falling with current gives a negative df/dI} -body {
+    set low [dict create current 1.95e-3 frequency 904.2e6]
+    set high [dict create current 2.15e-3 frequency 903.2e6]
+    near [phase_noise::sensitivity $low $high] -5e9 1e3
+} -result 1
+
+test phase_noise-sensitivity-2 {rising frequency keeps its sign} -body {
+    set low [dict create current 1.0e-3 frequency 900.0e6]
+    set high [dict create current 1.1e-3 frequency 900.2e6]
+    near [phase_noise::sensitivity $low $high] 2e9 1e3
+} -result 1
+
+test phase_noise-sensitivity-3 {the runs given in the wrong order fail} -body {
+    set low [dict create current 1.95e-3 frequency 904.2e6]
+    set high [dict create current 2.15e-3 frequency 903.2e6]
+    phase_noise::sensitivity $high $low
+} -returnCodes error -match glob -result {*moved from*}
+
+test phase_noise-sensitivity-4 {a tail that hardly moved fails} -body {
+    phase_noise::sensitivity [dict create current 2.0e-3 frequency 904e6] \
+        [dict create current 2.01e-3 frequency 903.9e6]
+} -returnCodes error -match glob -result {*moved from*}
+
+test phase_noise-sensitivity-5 {a run without its frequency fails} -body {
+    phase_noise::sensitivity [dict create current 2.0e-3] [dict create current 2.2e-3 frequency 903.9e6]
+} -returnCodes error -match glob -result {*no frequency*}
+
+test phase_noise-sum-1 {power sums} -body {
+    list [near [phase_noise::power_sum {-130 -130}] -126.9897 0.001] \
+        [near [phase_noise::power_sum {-127.8 -109.74}] -109.6726 0.001] \
+        [near [phase_noise::power_sum {-109.74 -127.8}] -109.6726 0.001]
+} -result {1 1 1}
+
+test phase_noise-sum-2 {an empty sum fails} -body {
+    phase_noise::power_sum {}
+} -returnCodes error -match glob -result {*nothing to sum*}
+
+test phase_noise-interpolate-1 {a 1/f density read between its points} -body {
+    set table {{1e3 1e-18} {1e4 1e-19} {1e5 1e-20}}
+    list [near [expr {[phase_noise::interpolate $table 3e3] / (1e-18 / 3.0)}] 1.0 1e-9] \
+        [near [expr {[phase_noise::interpolate [lreverse $table] 1e5] / 1e-20}] 1.0 1e-9]
+} -result {1 1}
+
+test phase_noise-interpolate-2 {a frequency outside the table fails} -body {
+    phase_noise::interpolate {{1e3 1e-18} {1e4 1e-19}} 2e4
+} -returnCodes error -match glob -result {*outside the noise table*}
+
+test phase_noise-spectrum-1 {leeson and the tail term summed at each offset} -body {
+    set terms [dict create noise_factor 3 kelvin 300 power 0.38e-3 carrier 916e6 q 8 \
+        k_i -4.7e9 tail_spectrum [list [list 1e5 [expr {0.98e-9 ** 2}]] [list 1e7 [expr {0.98e-9 ** 2}]]]]
+    lassign [lindex [phase_noise::spectrum $terms {1e6}] 0] offset leeson tail total
+    list $offset [near $leeson -126.687 0.01] [near $tail -109.74 0.01] [near $total -109.66 0.01]
+} -result {1e6 1 1 1}
+
+test phase_noise-probe-1 {the centre tap and ivco probed, start held} -setup {
+    set env(SIGNOFF_TEMP) 27
+} -body {
+    set text [phase_noise::probed_circuit 2 1]
+    list [regexp {vtail_sense vdd centre 0} $text] [regexp {xcoil tank_p tank_n centre coil} $text] \
+        [regexp {vivco_sense ivco ivco_core 0} $text] [regexp {vstart start_source 0 \{vdd\}\n} $text]
+} -result {1 1 1 1}
+
 cleanupTests
