@@ -126,6 +126,44 @@ Tuning range at slow_mos_fast_rc
    17 and 24 um square in place of 14 and 20 um, and the margin is 6.7 MHz at that corner, 35.5 MHz
    at tt and 50.3 MHz at fast.
 
+VCO noise
+---------
+
+Tail current noise set the phase noise
+   Once the phase_noise bench counted the tail current's term, the landed core (extracted, at tt,
+   band 2 at vpre) gave a tail current noise of 0.98 nA/rtHz at 1 MHz and a sensitivity of
+   -5.66 MHz/mA, so a tail term of -108.2 dBc/Hz against a Leeson estimate of -127.8, and
+   phase_noise at about -108 against its -118. These figures are from scratch runs of the landed
+   cells with the bench's method (.noise of the tail current at the dc point, and two transients
+   with 2.5 uA added to or taken from ivco). Most of that noise came from the bias's bandgap core,
+   its V/R resistor and output mirror, and from the 2u/0.5u mirror diode's flicker noise, mirrored
+   40:1 into the tail, whose gate was filtered only at 27 MHz (10.4 kohm and 0.6 pF). The tail's
+   gate now sits behind 2.4 Mohm of rhigh and 10 pF of cap_cmim, a pole near 6 kHz, so that
+   everything ahead of the filter is 45 dB down at 1 MHz and the resistor's own noise is about
+   15 pA/rtHz at the tail. A transmission gate shorts the resistor until start, so that the
+   filter charges within the VCO's start-up.
+
+A 50 uA reference could not charge the filter
+   With the 40:1 mirror, the 50 uA reference charged 10 pF to the tail's gate voltage in about
+   110 ns, and vco_startup in scratch runs rose to 128 ns at tt and 161 ns at fast_mos_slow_rc.
+   The reference is now 200 uA and the mirror 10:1, so the filter charges in about 30 ns, for
+   150 uA more supply current.
+
+A bypass that hardly conducted at 1.08 V
+   The tail's gate and the mirror diode sit at about 0.6 V. At ss, 1.08 V and -20 C an nmos
+   bypass then had about 0.5 V of gate drive against its raised threshold, and at start the gate
+   still lagged the diode by 36 mV at slow and 54 mV at slow_mos_fast_rc, with start-up at 120 ns.
+   A pmos beside it with its well on vdd helped little, because of its own body effect. The pmos
+   now has its well on ivco, which removed the lag (under 2 mV at every corner) and brought the
+   start-up at slow back to 63 ns.
+
+Tail flicker noise at fast
+   With the 80u/0.5u tail behind the new filter, the tail's own flicker noise was most of the
+   46.6 pA/rtHz left at fast, where the sensitivity is largest (-6.9 MHz/mA), and the tail term
+   stood only 4.7 dB under the Leeson estimate. The tail is now 160u/1u at the same width over
+   length, four times the gate area, and the diode 16u/1u: 31.7 pA/rtHz and 7.8 dB at fast in
+   scratch runs.
+
 VCO core layout
 ---------------
 

@@ -7,6 +7,13 @@ through a CML divide-by-4 prescaler and a divide-by-8 counter. Every analog bloc
 transistor level as an xschem schematic on the kit, and the counter is SystemVerilog synthesised
 onto the kit's standard cells.
 
+```
+make         # netlists, the counter, the drawn core and the whole-loop lock at tt
+make test    # the Tcl measurement tests and signoff run on both configurations
+```
+
+Both need the chip machine's tools and the kit under PDK_ROOT (Building and testing, below).
+
 Two choices set the design apart. The loop starts phase-aligned: the prescaler and the counter are
 held in reset and released by a start timer on the reference, so the first feedback edge comes
 within a VCO cycle of its reference edge and the loop has only a frequency error of at most half a
