@@ -60,15 +60,16 @@ build/model/logic_bench: $(MODEL_SOURCES) model/logic_bench.sv
 
 layout: build/layout/vco_core.gds build/pex/vco_core.spice
 
-# Magic writes rppd without EXTBlock, which the DRC deck and the extraction
-# both need, so the GDS is finished with klayout
+# Magic writes its resistors without EXTBlock and rhigh without nSD, which the
+# DRC deck and the extraction both need, so the GDS is finished with klayout.
+# The cells named after it hold rhigh.
 build/layout/vco_core.gds: layout/vco_core.tcl scripts/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/vco_core.tcl </dev/null >build/layout/vco_core.log 2>&1
 	@test -s $@ || { tail -n 30 build/layout/vco_core.log; exit 1; }
-	$(PYTHON_EXE) scripts/extblock.py $@
+	$(PYTHON_EXE) scripts/extblock.py $@ vco_core_rfilt
 
 # the core's extraction with its fingers merged, which the benches simulate
 build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl scripts/pex_merge.tcl build/netlist/vco_core.spice
