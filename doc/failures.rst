@@ -154,6 +154,30 @@ Band plan after extraction
    200 fF the margins are 7.4, 13.5 and 15.3 MHz at slow_mos_fast_rc and 28.6, 18.8 and 9.4 MHz at
    fast_mos_slow_rc (``make tune-wiring``).
 
+rhigh read back as rppd
+   Magic writes rhigh without the nSD (7/0) that the kit's layers need to tell it from rppd, so
+   the redrawn filter resistor was extracted as rppd segments and failed the match. Since
+   the two look alike in the GDS, ``scripts/extblock.py`` now takes the cells that hold rhigh and
+   copies their pSD onto nSD, beside the EXTBlock that every resistor gets.
+
+The kit's snake resistor
+   The rhigh generator's snake geometry stopped with "Empty stack", because its snake procedure
+   pops one more box than it pushes. Rfilt is drawn as straight segments of the generator's tiled
+   form, joined in series at alternate ends on Metal1, which netgen merges into the schematic's
+   one 900 um resistor.
+
+Filter resistor on the substrate ring
+   The first resistor, sixteen segments of 56.25 um, was wider than the room between the filter
+   array and the ring, and its last segment's head lay on the ring's Metal1. The tail's gate, the
+   top plates and both switches then read as vss in the match. It is now fifteen segments of 60 um,
+   with its far end at the bottom. The generator's Metal2 pads on the heads were also under the
+   minimum area (M2.d), so the segments are drawn without them and only the two ends get vias.
+
+TopMetal1 between the inner filter plates
+   A 2.4 um TopMetal1 strap alone in the gap between the two inner plates stood 0.4 um from the MIM
+   (MIM.e, 0.6 um) and left a notch to the plates (TM1.b). The gap is now filled with TopMetal1 up
+   to the array's edge, and the strap to the tail's gate starts there.
+
 VCO benches
 -----------
 

@@ -2,15 +2,25 @@
 set pair_w 40
 set pair_l 0.13
 set pair_ng 20
-set tail_w 80
-set tail_l 0.5
+set tail_w 160
+set tail_l 1
 set tail_ng 40
-set diode_w 2
-set diode_l 0.5
+set diode_w 16
+set diode_l 1
+set diode_ng 4
 set rfilt_w 0.5
-set rfilt_l 20
-set cfilt_w 20
-set cfilt_l 20
+set rfilt_l 900
+set cfilt_w 28.5
+set cfilt_l 28.5
+set cfilt_m 8
+set bypass_n_w 20
+set bypass_n_ng 4
+set bypass_p_w 40
+set bypass_p_ng 8
+set bypass_l 0.13
+set buffer_p_w 1
+set buffer_n_w 0.5
+set buffer_l 0.13
 set var_w 680
 set var_l 0.5
 set var_ng 68
@@ -103,6 +113,30 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 set plain {viasrc 0 viadrn 0 viagate 0 doports 0 gate_ring 0 guard 0}
 
+# a row of fingers with its gate contacts at the bottom: gate bar on metal1,
+# odd stripes to a metal2 strip above the middle, even ones to one below it
+proc finger_strips {finger length fingers} {
+    set half_w [expr {$finger / 2.0}]
+    set sd_bottom [expr {-$half_w + 0.165}]
+    set sd_top [expr {$half_w + 0.025}]
+    set sd_mid [expr {($sd_bottom + $sd_top) / 2.0}]
+    set bar_top [expr {-$half_w - 0.045}]
+    set pitch [expr {$length + 2 * 0.19}]
+    set gates [expr {$fingers / 2.0 * $pitch}]
+    set half [expr {$gates + 0.13}]
+    fill m1 [expr {-$gates}] [expr {$bar_top - 0.455}] $gates $bar_top
+    fill m2 [expr {-$half}] [expr {$sd_mid + 0.35}] $half $sd_top
+    fill m2 [expr {-$half}] $sd_bottom $half [expr {$sd_mid - 0.35}]
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set x [expr {($j - $fingers / 2.0) * $pitch}]
+        if {$j % 2} {
+            fill via1 [expr {$x - 0.1}] [expr {$sd_mid + 0.4}] [expr {$x + 0.1}] [expr {$sd_top - 0.05}]
+        } else {
+            fill via1 [expr {$x - 0.1}] [expr {$sd_bottom + 0.05}] [expr {$x + 0.1}] [expr {$sd_mid - 0.4}]
+        }
+    }
+}
+
 # floorplan, bottom to top (um)
 set cap_gap 2.0
 set fix_gap 5.0
@@ -110,11 +144,20 @@ set fix_foot [expr {$cfix_w + 1.2}]
 set cb0_foot [expr {$cb0_w + 1.2}]
 set cb1_foot [expr {$cb1_w + 1.2}]
 set cfilt_foot [expr {$cfilt_w + 1.2}]
-set cfilt_y [expr {3.0 + $cfilt_foot / 2.0}]
-set tailg_y [expr {3.0 + $cfilt_foot + 1.7}]
-set tail_low_y [expr {$tailg_y + 2.7}]
-set tail_high_y [expr {$tail_low_y + 3.0}]
-set pair_y [expr {$tail_high_y + 3.5}]
+set cfilt_pitch [expr {$cfilt_foot + $cap_gap}]
+set cfilt_columns 4
+set cfilt_rows [expr {$cfilt_m / $cfilt_columns}]
+set array_half [expr {($cfilt_columns * $cfilt_pitch - $cap_gap) / 2.0}]
+set array_top [expr {3.0 + $cfilt_rows * $cfilt_pitch - $cap_gap}]
+set ivco_y [expr {$array_top + 0.6}]
+set tailg_y [expr {$ivco_y + 1.2}]
+set tail_half_w [expr {double($tail_w) / $tail_ng / 2.0}]
+set tail_low_y [expr {$tailg_y + $tail_half_w + 1.7}]
+set tail_high_y [expr {$tail_low_y + 2 * $tail_half_w + 1.0}]
+# The tail rows are wider than the gap between the varactor rows, so the
+# pair is raised until the varactors' wells clear the upper tail row.
+set var_reach [expr {double($var_w) / $var_ng / 2.0 + 1.64}]
+set pair_y [expr {$tail_high_y + $tail_half_w + 0.75 + $var_reach}]
 set var_y $pair_y
 set rail_bottom [expr {$pair_y + 4.4}]
 set rail_top [expr {$rail_bottom + 4.0}]
@@ -405,17 +448,138 @@ proc band_cell {cell width length fingers band_bus} {
 band_cell vco_core_band1 $sw1_w $sw1_l $sw1_ng $bus_band1
 band_cell vco_core_band0 $sw0_w $sw0_l $sw0_ng $bus_band0
 
-# bias: diode, filter resistor and capacitor
-device vco_core_diode sg13_lv_nmos [dict merge $plain [list w $diode_w l $diode_l nf 1 topc 1 botc 0]]
-load vco_core_diode
-set half_w [expr {$diode_w / 2.0}]
-fill m1 -0.23 [expr {$half_w + 0.045}] 0.57 [expr {$half_w + 0.45}]
-fill m1 0.31 [expr {$half_w - 0.165}] 0.57 [expr {$half_w + 0.1}]
-substrate_tap -1.38 [expr {-$half_w + 0.15}] -1.22 [expr {$half_w - 0.35}]
-fill m1 -1.38 -0.4 -0.31 -0.1
-via 1 0.44 -0.1 0.2 0.3
+# mirror diode, drawn with the tail's fingers beside its upper row: drains
+# tied to the gate bar on metal1, sources to a metal2 strip below the middle
+if {$diode_w / $diode_ng != $tail_w / $tail_ng || $diode_l != $tail_l} {
+    error "the diode needs the tail's fingers, [expr {$tail_w / $tail_ng}]u by ${tail_l}u"
+}
+device vco_core_diode sg13_lv_nmos [dict merge $plain [list w $tail_finger \
+    l $diode_l nf $diode_ng topc 0 botc 1 conn_gates 1]]
+set diode_gates [expr {$diode_ng / 2.0 * $tail_pitch}]
+set diode_half [expr {$diode_gates + 0.13}]
 
-device vco_core_rfilt rppd [list w $rfilt_w l $rfilt_l bar 0 guard 0 doports 0]
+load vco_core_diode
+fill m1 [expr {-$diode_gates}] [expr {$bar_top - 0.455}] $diode_gates $bar_top
+fill m2 [expr {-$diode_half}] $sd_bottom $diode_half [expr {$sd_mid - 0.35}]
+for {set j 0} {$j <= $diode_ng} {incr j} {
+    set x [expr {($j - $diode_ng / 2.0) * $tail_pitch}]
+    if {$j % 2} {
+        fill m1 [expr {$x - 0.13}] $bar_top [expr {$x + 0.13}] $sd_bottom
+    } else {
+        fill via1 [expr {$x - 0.1}] [expr {$sd_bottom + 0.05}] [expr {$x + 0.1}] [expr {$sd_mid - 0.4}]
+    }
+}
+
+# ivco leaves from the first drain stripe, round the left end
+via 1 [expr {-$tail_pitch}] [expr {$sd_mid + 1.0}] 0.2 0.6
+fill m2 [expr {-$diode_half - 0.9}] [expr {$sd_mid + 0.85}] [expr {-$tail_pitch}] [expr {$sd_mid + 1.15}]
+fill m2 [expr {-$diode_half - 0.9}] [expr {$sd_bottom - 1.0}] [expr {-$diode_half - 0.6}] [expr {$sd_mid + 1.15}]
+
+# bypass switches and the start buffer, one cell at the left of the filter
+set bypass_n_finger [expr {double($bypass_n_w) / $bypass_n_ng}]
+set bypass_p_finger [expr {double($bypass_p_w) / $bypass_p_ng}]
+device vco_core_bypass_n sg13_lv_nmos [dict merge $plain [list w $bypass_n_finger \
+    l $bypass_l nf $bypass_n_ng topc 0 botc 1 conn_gates 1]]
+device vco_core_bypass_p sg13_lv_pmos [dict merge $plain [list w $bypass_p_finger \
+    l $bypass_l nf $bypass_p_ng topc 0 botc 1 conn_gates 1]]
+device vco_core_buffer_p sg13_lv_pmos [dict merge $plain [list w $buffer_p_w l $buffer_l nf 1 topc 0 botc 1]]
+device vco_core_buffer_n sg13_lv_nmos [dict merge $plain [list w $buffer_n_w l $buffer_l nf 1 topc 1 botc 0]]
+if {$bypass_n_finger != $bypass_p_finger} {
+    error "the bypass switches need one finger width"
+}
+foreach {cell fingers} [list vco_core_bypass_n $bypass_n_ng vco_core_bypass_p $bypass_p_ng] {
+    load $cell
+    finger_strips $bypass_n_finger $bypass_l $fingers
+    via 1 0 [expr {-$bypass_n_finger / 2.0 - 0.275}]
+}
+
+set bypass_half_w [expr {$bypass_n_finger / 2.0}]
+set bypass_half [expr {$bypass_n_ng / 2.0 * ($bypass_l + 0.38) + 0.13}]
+set bypass_gate_y [expr {-$bypass_half_w - 0.275}]
+set bypass_net2_y [expr {(-$bypass_half_w - 0.09) / 2.0}]
+set bypass_p_x 6.5
+set bypass_stack_x [expr {$bypass_p_x + 4.31}]
+set bypass_reach 3.9
+set buffer_x -0.7
+set buffer_step 2.5
+set buffer_p_y -8.0
+set buffer_n_y -11.0
+set buffer_in_y [expr {$buffer_p_y - 1.5}]
+
+cellname create vco_core_bypass
+load vco_core_bypass
+place vco_core_bypass_n 0 0
+place vco_core_bypass_p $bypass_p_x 0
+foreach s {-1 1} {
+    substrate_tap [expr {$s * ($bypass_half + 0.52)}] [expr {-$bypass_half_w + 0.265}] \
+        [expr {$s * ($bypass_half + 0.68)}] [expr {$bypass_half_w - 0.075}]
+}
+
+# p switch in its own well on ivco, tied where ivco leaves it
+rect [expr {$bypass_p_x - 3.2}] -3.8 [expr {$bypass_p_x + 3.2}] 3.6
+sg13g2::nwell_draw
+via 1 $bypass_p_x 3.6
+foreach x [list 0 $bypass_p_x] {
+    fill m2 [expr {$x - 0.3}] 0.5 [expr {$x + 0.3}] $bypass_reach
+    via 2 $x $bypass_net2_y 0.3 0.3
+}
+
+# net2 on metal3 to a stack up to the filter's top plates
+fill m3 -0.3 [expr {$bypass_net2_y - 0.2}] [expr {$bypass_stack_x + 0.3}] [expr {$bypass_net2_y + 0.2}]
+stack 3 6 [expr {$bypass_stack_x - 0.31}] [expr {$bypass_net2_y - 0.31}] \
+    [expr {$bypass_stack_x + 0.31}] [expr {$bypass_net2_y + 0.31}]
+
+# two inverters, start to startb to startd, PMOS in a well on vdd
+for {set i 0} {$i < 2} {incr i} {
+    set x [expr {$buffer_x + $i * $buffer_step}]
+    place vco_core_buffer_p $x $buffer_p_y
+    place vco_core_buffer_n $x $buffer_n_y
+
+    # sources to the well ring and down to vss
+    fill m1 [expr {$x - 0.385}] [expr {$buffer_p_y + 0.4}] [expr {$x - 0.125}] [expr {$buffer_p_y + 1.3}]
+    fill m1 [expr {$x - 0.385}] [expr {$buffer_n_y - 1.0}] [expr {$x - 0.125}] [expr {$buffer_n_y - 0.2}]
+
+    # gates joined on metal2
+    fill m1 [expr {$x - 0.13}] [expr {$buffer_p_y - 0.8}] [expr {$x + 0.13}] [expr {$buffer_p_y - 0.545}]
+    fill m1 [expr {$x - 0.13}] [expr {$buffer_n_y + 0.295}] [expr {$x + 0.13}] [expr {$buffer_n_y + 0.65}]
+    via 1 $x [expr {$buffer_p_y - 0.8}]
+    via 1 $x [expr {$buffer_n_y + 0.65}]
+    fill m2 [expr {$x - 0.1}] [expr {$buffer_n_y + 0.65}] [expr {$x + 0.1}] [expr {$buffer_p_y - 0.8}]
+
+    # drains out to the right on metal2
+    fill m1 [expr {$x + 0.125}] [expr {$buffer_p_y + 0.05}] [expr {$x + 0.85}] [expr {$buffer_p_y + 0.35}]
+    fill m1 [expr {$x + 0.125}] [expr {$buffer_n_y - 0.25}] [expr {$x + 0.85}] [expr {$buffer_n_y + 0.05}]
+    via 1 [expr {$x + 0.7}] [expr {$buffer_p_y + 0.2}]
+    via 1 [expr {$x + 0.7}] [expr {$buffer_n_y - 0.1}]
+}
+set second [expr {$buffer_x + $buffer_step}]
+rect [expr {$buffer_x - 1.2}] [expr {$buffer_p_y - 1.3}] [expr {$second + 1.2}] [expr {$buffer_p_y + 1.3}]
+sg13g2::nwell_draw
+substrate_tap [expr {$buffer_x - 0.6}] [expr {$buffer_n_y - 1.08}] [expr {$second + 0.3}] [expr {$buffer_n_y - 0.92}]
+fill m1 [expr {$buffer_x - 0.6}] [expr {$buffer_n_y - 1.15}] [expr {$second + 0.35}] [expr {$buffer_n_y - 0.85}]
+fill m2 [expr {$buffer_x - 0.5}] [expr {$buffer_in_y - 0.15}] [expr {$buffer_x + 0.1}] [expr {$buffer_in_y + 0.15}]
+
+# startb to the second inverter and the n switch, startd to the p switch
+fill m2 [expr {$buffer_x + 0.6}] [expr {$buffer_in_y - 0.15}] [expr {$second + 0.1}] [expr {$buffer_in_y + 0.15}]
+fill m2 [expr {$buffer_x + 0.6}] [expr {$buffer_n_y - 0.25}] [expr {$buffer_x + 0.8}] $bypass_gate_y
+fill m2 [expr {$second + 0.6}] [expr {$buffer_n_y - 0.25}] [expr {$second + 0.8}] -4.85
+fill m2 [expr {$second + 0.6}] -5.15 [expr {$bypass_p_x + 0.1}] -4.85
+fill m2 [expr {$bypass_p_x - 0.1}] -5.15 [expr {$bypass_p_x + 0.1}] $bypass_gate_y
+
+# filter resistor, segments in series joined at alternate ends
+set rfilt_segments 15
+set rfilt_pitch [expr {$rfilt_w + 0.48}]
+set rfilt_part [expr {double($rfilt_l) / $rfilt_segments}]
+set rfilt_head [expr {$rfilt_part / 2.0 + 0.28}]
+device vco_core_rfilt rhigh [list w $rfilt_w l $rfilt_part nx $rfilt_segments bar 0 guard 0 vias 0 doports 0]
+load vco_core_rfilt
+for {set k 0} {$k < $rfilt_segments - 1} {incr k} {
+    set x [expr {($k - ($rfilt_segments - 1) / 2.0) * $rfilt_pitch}]
+    set y [expr {$k % 2 ? $rfilt_head : -$rfilt_head}]
+    fill m1 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + $rfilt_pitch + 0.2}] [expr {$y + 0.1}]
+}
+set rfilt_end [expr {($rfilt_segments - 1) / 2.0 * $rfilt_pitch}]
+
 device vco_core_cfilt cap_cmim [list w $cfilt_w l $cfilt_l doports 0]
 device vco_core_cfix cap_cmim [list w $cfix_w l $cfix_l doports 0]
 device vco_core_cb0 cap_cmim [list w $cb0_w l $cb0_l doports 0]
@@ -438,12 +602,20 @@ foreach s {-1 1} {
     place vco_core_band0 [expr {$s * $cb0_x}] $switch_y $orient
     place vco_core_band1 [expr {$s * $cb1_x}] $switch_y $orient
 }
-set diode_x -16.6
-set diode_y 5.5
-set rfilt_x -13.2
-place vco_core_cfilt 0 $cfilt_y
-place vco_core_rfilt $rfilt_x $cfilt_y
-place vco_core_diode $diode_x $diode_y
+for {set row 0} {$row < $cfilt_rows} {incr row} {
+    for {set column 0} {$column < $cfilt_columns} {incr column} {
+        place vco_core_cfilt [expr {($column - ($cfilt_columns - 1) / 2.0) * $cfilt_pitch}] \
+            [expr {3.0 + $cfilt_foot / 2.0 + $row * $cfilt_pitch}]
+    }
+}
+set diode_x [expr {-$tail_half - 1.25 - $diode_gates - 0.15}]
+set rfilt_x [expr {$array_half + 1.2 + $rfilt_segments * $rfilt_pitch / 2.0}]
+set rfilt_y [expr {(3.0 + $array_top) / 2.0}]
+set bypass_x [expr {-$array_half - 12.4}]
+set bypass_y [expr {$array_top - 4.6}]
+place vco_core_diode $diode_x $tail_high_y
+place vco_core_rfilt $rfilt_x $rfilt_y
+place vco_core_bypass $bypass_x $bypass_y
 
 # substrate ring on vss
 rect [expr {-$core_half - 0.6}] 0.6 [expr {$core_half + 0.6}] [expr {$pad_top + 1.6}]
@@ -483,37 +655,104 @@ foreach x $tail_straps {
     fill m3 [expr {$x - 0.25}] [expr {$tail_low_y - $sd_top}] [expr {$x + 0.25}] [expr {$pair_y + $gate_out}]
 }
 
-# vss of both rows down to the filter capacitor's bottom plate
+# vss of both rows down to the filter capacitors' bottom plates
 set tail_vss_x [expr {$tail_half - 0.3}]
 foreach s {-1 1} {
     set x [expr {$s * $tail_vss_x}]
-    fill m3 [expr {$x - 0.25}] [expr {3.0 + $cfilt_foot - 0.55}] [expr {$x + 0.25}] [expr {$tail_high_y + $sd_mid - 0.35}]
+    fill m3 [expr {$x - 0.25}] [expr {$array_top - 0.55}] [expr {$x + 0.25}] [expr {$tail_high_y + $sd_mid - 0.35}]
     via 2 $x [expr {$tail_high_y + ($sd_bottom + $sd_mid - 0.35) / 2.0}] 0.3 0.3
     via 2 $x [expr {$tail_low_y - ($sd_bottom + $sd_mid - 0.35) / 2.0}] 0.3 0.3
-    stack 3 5 [expr {$x - 0.15}] [expr {3.0 + $cfilt_foot - 0.45}] [expr {$x + 0.15}] [expr {3.0 + $cfilt_foot - 0.15}]
+    stack 3 5 [expr {$x - 0.15}] [expr {$array_top - 0.45}] [expr {$x + 0.15}] [expr {$array_top - 0.15}]
 }
 
-# tailg: filter capacitor's top plate to the gate bars between the rows
-set plate_top [expr {$cfilt_y + $cfilt_w / 2.0 - 0.2}]
-fill metal6 -1.2 [expr {$plate_top - 1.0}] 1.2 [expr {$tailg_y + 0.65}]
+# filter array: top plates joined on TopMetal1 across the gaps at their
+# middles, bottom plates on metal5 at their quarters, and each bottom row
+# plate down to the ring
+set plate [expr {$cfilt_w / 2.0 - 0.2}]
+for {set row 0} {$row < $cfilt_rows} {incr row} {
+    set y [expr {3.0 + $cfilt_foot / 2.0 + $row * $cfilt_pitch}]
+    for {set column 0} {$column < $cfilt_columns} {incr column} {
+        set x [expr {($column - ($cfilt_columns - 1) / 2.0) * $cfilt_pitch}]
+        if {$column < $cfilt_columns - 1} {
+            fill metal6 [expr {$x + $plate - 0.5}] [expr {$y - 2.0}] [expr {$x + $cfilt_pitch - $plate + 0.5}] [expr {$y + 2.0}]
+            foreach offset {-8 8} {
+                fill metal5 [expr {$x + $cfilt_foot / 2.0 - 0.3}] [expr {$y + $offset - 1.5}] \
+                    [expr {$x + $cfilt_pitch - $cfilt_foot / 2.0 + 0.3}] [expr {$y + $offset + 1.5}]
+            }
+        }
+        if {$row < $cfilt_rows - 1} {
+            fill metal6 [expr {$x - 2.0}] [expr {$y + $plate - 0.5}] [expr {$x + 2.0}] [expr {$y + $cfilt_pitch - $plate + 0.5}]
+            foreach offset {-8 8} {
+                fill metal5 [expr {$x + $offset - 1.5}] [expr {$y + $cfilt_foot / 2.0 - 0.3}] \
+                    [expr {$x + $offset + 1.5}] [expr {$y + $cfilt_pitch - $cfilt_foot / 2.0 + 0.3}]
+            }
+        }
+        if {$row == 0} {
+            stack 1 5 [expr {$x - 8}] 3.15 [expr {$x + 8}] 3.45
+            fill m1 [expr {$x - 8}] 0.6 [expr {$x + 8}] 3.5
+        }
+    }
+}
+
+# tailg: the array's top plates up the axis to the gate bars between the
+# rows. The gap between the inner plates is filled with TopMetal1 up to the
+# array's edge, because a strap alone in it stands too close to the MIM and
+# leaves a notch.
+set top_row_y [expr {3.0 + $cfilt_foot / 2.0 + ($cfilt_rows - 1) * $cfilt_pitch}]
+fill metal6 [expr {-$cap_gap / 2.0 - 1.3}] $top_row_y [expr {$cap_gap / 2.0 + 1.3}] $array_top
+fill metal6 -1.2 $top_row_y 1.2 [expr {$tailg_y + 0.65}]
 stack 2 6 -0.31 [expr {$tailg_y - 0.31}] 0.31 [expr {$tailg_y + 0.31}]
 fill m3 -0.25 $tailg_y 0.25 [expr {$tail_high_y + $bar_top - 0.08}]
 via 2 0 [expr {$tail_high_y + $bar_top - 0.23}]
 via 1 0 [expr {$tail_high_y + $bar_top - 0.23}]
 fill m2 -0.4 [expr {$tail_high_y + $bar_top - 0.38}] 0.4 [expr {$tail_high_y + $bar_top - 0.08}]
-set rfilt_end [expr {$rfilt_l / 2.0 + 0.24}]
-fill m2 [expr {$rfilt_x - 0.15}] [expr {$cfilt_y + $rfilt_end}] [expr {$rfilt_x + 0.15}] [expr {$tailg_y + 0.15}]
-fill m2 [expr {$rfilt_x - 0.15}] [expr {$tailg_y - 0.15}] 0 [expr {$tailg_y + 0.15}]
 
-# filter capacitor's bottom plate to the ring
-stack 1 5 -8 3.15 8 3.45
-fill m1 -8 0.6 8 3.5
+# diode's sources to the tail's tap and vss strip beside it
+fill m1 [expr {$diode_x + $diode_half - 0.26}] [expr {$tail_high_y + $sd_mid - 0.2}] \
+    [expr {-$tail_half - 0.6}] [expr {$tail_high_y + $sd_mid + 0.2}]
+fill m2 [expr {$diode_x + $diode_half}] [expr {$tail_high_y + $sd_bottom}] \
+    [expr {-$tail_half}] [expr {$tail_high_y + $sd_mid - 0.35}]
 
-# ivco: diode to the resistor and out to the left edge
-fill m2 [expr {$diode_x + 0.29}] [expr {$cfilt_y - $rfilt_end - 0.15}] [expr {$rfilt_x + 0.15}] [expr {$cfilt_y - $rfilt_end + 0.15}]
-fill m2 [expr {$diode_x + 0.29}] [expr {$cfilt_y - $rfilt_end - 0.15}] [expr {$diode_x + 0.59}] [expr {$diode_y + 0.05}]
-fill m2 [expr {-$core_half + 1.0}] [expr {$diode_y - 0.25}] [expr {$diode_x + 0.59}] [expr {$diode_y + 0.05}]
-fill m1 [expr {$diode_x - 1.38}] 0.6 [expr {$diode_x - 1.22}] [expr {$diode_y - 0.4}]
+# ivco: one metal2 line above the array from the left edge to the resistor,
+# with the diode, both switches and the p switch's well on it
+set rfilt_in [expr {$rfilt_x - $rfilt_end}]
+set rfilt_out [expr {$rfilt_x + $rfilt_end}]
+set head_y [expr {$rfilt_y + $rfilt_head}]
+fill m2 [expr {-$core_half + 1.0}] [expr {$ivco_y - 0.15}] [expr {$rfilt_in + 0.15}] [expr {$ivco_y + 0.15}]
+fill m2 [expr {$diode_x - $diode_half - 0.9}] [expr {$ivco_y - 0.15}] \
+    [expr {$diode_x - $diode_half - 0.6}] [expr {$tail_high_y + $sd_bottom - 0.9}]
+foreach x [list 0 $bypass_p_x] {
+    fill m2 [expr {$bypass_x + $x - 0.3}] [expr {$bypass_y + $bypass_reach - 0.1}] \
+        [expr {$bypass_x + $x + 0.3}] [expr {$ivco_y + 0.15}]
+}
+fill m1 [expr {$rfilt_in - 0.23}] [expr {$head_y - 0.2}] [expr {$rfilt_in + 0.23}] [expr {$head_y + 0.2}]
+via 1 $rfilt_in $head_y
+fill m2 [expr {$rfilt_in - 0.15}] $head_y [expr {$rfilt_in + 0.15}] [expr {$ivco_y + 0.15}]
+
+# net2 from the resistor's far end, at the bottom, and from the switches to
+# the top plates
+set foot_y [expr {$rfilt_y - $rfilt_head}]
+fill m1 [expr {$rfilt_out - 0.23}] [expr {$foot_y - 0.2}] [expr {$rfilt_out + 0.23}] [expr {$foot_y + 0.2}]
+via 1 $rfilt_out $foot_y
+fill m2 [expr {$rfilt_out - 0.15}] [expr {$foot_y - 0.9}] [expr {$rfilt_out + 0.15}] $foot_y
+stack 2 6 [expr {$rfilt_out - 0.31}] [expr {$foot_y - 1.22}] [expr {$rfilt_out + 0.31}] [expr {$foot_y - 0.6}]
+fill metal6 [expr {$array_half - 2.0}] [expr {$foot_y - 1.54}] [expr {$rfilt_out + 0.63}] [expr {$foot_y + 2.2}]
+fill metal6 [expr {$bypass_x + $bypass_stack_x - 0.63}] [expr {$bypass_y + $bypass_net2_y - 0.9}] \
+    [expr {-$array_half + 2.0}] [expr {$bypass_y + $bypass_net2_y + 0.9}]
+
+# start in from the left edge, the buffer's vss to the ring, and vdd down
+# the left edge on metal4 from the bus to the buffer's well
+set buffer_vdd_y [expr {$bypass_y + $buffer_p_y}]
+set vdd_x [expr {-$core_half + 0.35}]
+fill m2 [expr {-$core_half + 1.0}] [expr {$bypass_y + $buffer_in_y - 0.15}] \
+    [expr {$bypass_x + $buffer_x - 0.4}] [expr {$bypass_y + $buffer_in_y + 0.15}]
+fill m1 [expr {-$ring_edge}] [expr {$bypass_y + $buffer_n_y - 1.15}] \
+    [expr {$bypass_x + $buffer_x - 0.5}] [expr {$bypass_y + $buffer_n_y - 0.85}]
+fill m1 [expr {$vdd_x - 0.2}] [expr {$buffer_vdd_y - 0.15}] [expr {$bypass_x + $buffer_x - 1.15}] [expr {$buffer_vdd_y + 0.15}]
+stack 1 4 [expr {$vdd_x - 0.15}] [expr {$buffer_vdd_y - 0.15}] [expr {$vdd_x + 0.15}] [expr {$buffer_vdd_y + 0.15}]
+fill m4 [expr {$vdd_x - 0.2}] [expr {$buffer_vdd_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$bus_vdd + 0.2}]
+fill m3 [expr {$vdd_x - 0.2}] [expr {$bus_vdd - 0.3}] [expr {-$core_half + 1.0}] [expr {$bus_vdd + 0.3}]
+via 3 $vdd_x $bus_vdd 0.3 0.3
 
 # vtune across the middle on metal4
 fill m4 [expr {-$core_half + 1.0}] [expr {$var_y + $vtune_y - 0.4}] [expr {$core_half - 1.0}] [expr {$var_y + $vtune_y + 0.4}]
@@ -564,7 +803,9 @@ port_label vss metal1 -1.0 0.3 1.0 0.9
 port_label vtune metal4 [expr {-$core_half + 1.0}] [expr {$var_y + $vtune_y - 0.3}] [expr {-$core_half + 2.0}] [expr {$var_y + $vtune_y + 0.3}]
 port_label band1 metal3 [expr {-$core_half + 1.0}] [expr {$bus_band1 - 0.2}] [expr {-$core_half + 2.0}] [expr {$bus_band1 + 0.2}]
 port_label band0 metal3 [expr {-$core_half + 1.0}] [expr {$bus_band0 - 0.2}] [expr {-$core_half + 2.0}] [expr {$bus_band0 + 0.2}]
-port_label ivco metal2 [expr {-$core_half + 1.0}] [expr {$diode_y - 0.2}] [expr {-$core_half + 2.0}] [expr {$diode_y}]
+port_label ivco metal2 [expr {-$core_half + 1.0}] [expr {$ivco_y - 0.15}] [expr {-$core_half + 2.0}] [expr {$ivco_y + 0.15}]
+port_label start metal2 [expr {-$core_half + 1.0}] [expr {$bypass_y + $buffer_in_y - 0.15}] \
+    [expr {-$core_half + 2.0}] [expr {$bypass_y + $buffer_in_y + 0.15}]
 
 select top cell
 puts "vco_core: [box width] x [box height] um"

@@ -64,17 +64,21 @@ temperature.
 
 ![VCO core layout](doc/vco_core_layout.png)
 
-The core is 163.4 by 78.0 um (12744 um2) and is mirrored about the tank's axis: the band capacitors
+The core is 159.1 by 129.3 um (20570 um2) and is mirrored about the tank's axis: the band capacitors
 and Cfix along the top under the TopMetal2 ports of the coil, a 68-finger varactor row on each side,
 the cross-coupled pair on the axis as one common-centroid row of 20 two-finger units with a dummy at
-each end, and the tail, its filter and mirror below it, inside a substrate tie ring. Cfix is two
-antiparallel halves, so that each tank side carries one bottom plate. `make layout` draws it with
-the kit's device generators, adds EXTBlock over the rppd, and extracts it in Magic with the settings
-of signoff's match. The fingers of each device are then merged into one instance with ng, as the
-kit's models expect (scripts/pex_merge.tcl), and every bench simulates that netlist. signoff's own
-configuration of the core, signoff/vco_core.toml, passes DRC and LVS on it and holds its row.
+each end, and the tail below it on the axis as two rows of 20 fingers with the mirror diode beside
+them, inside a substrate tie ring. The tail filter fills the bottom: its 10 pF capacitor as eight
+cap_cmim plates in two rows of four, the 900 um rhigh resistor as 15 segments in series to their
+right, and the bypass switches with the start buffer to their left. Cfix is two antiparallel
+halves, so that each tank side carries one bottom plate. `make layout` draws it with the kit's
+device generators, adds EXTBlock over the resistor and the nSD that Magic leaves off rhigh, and
+extracts it in Magic with the settings of signoff's match. The fingers of each device are then
+merged into one instance with ng, as the kit's models expect (scripts/pex_merge.tcl), and every
+bench simulates that netlist. signoff's own configuration of the core, signoff/vco_core.toml,
+passes DRC and LVS on it and holds its row.
 
-The extracted core carries 210 fF of wiring on tank_p and 209 fF on tank_n, of which 131 fF
+The extracted core carries 208.8 fF of wiring on tank_p and 208.5 fF on tank_n, of which 131 fF
 couples to vtune over the varactor arrays and 22 fF to the other side, against the 250 fF a side
 that the schematic estimated for all tank wiring. The coil's leads and the feeds to the prescaler
 and the transmitter are not drawn and stay at the top level as an estimate of 100 fF a side. The
