@@ -1,11 +1,19 @@
 source [file join [file dirname [file normalize [info script]]] vco.tcl]
 
 namespace eval tune {
-    namespace export grid span slope_min cover_margin slope_at
+    namespace export grid span slope_min cover_margin slope_at lock_point pushing ripple_mv
     variable low_v 0.3
     variable high_v 0.85
     variable cover_low 890.0
     variable cover_high 945.0
+    # the pushing runs: the whole supply this far above and below vdd, the
+    # vco settled from start for dwell
+    variable push_step 0.02
+    variable push_start 80e-9
+    variable push_dwell 30e-9
+    # the reference spur that a supply ripple at the reference frequency may make
+    variable ripple_offset_hz 28.625e6
+    variable ripple_dbc -50.0
 }
 
 # fixed points from 0 V to vdd, with vpre and its neighbours for the slope there
@@ -129,7 +137,98 @@ proc tune::cover_margin {spans {low {}} {high {}}} {
     return $worst
 }
 
+# vtune (V) where a curve, linear between its points, rises through the target
+# (MHz); of several rising crossings, the one nearest the level near, where
+# the loop starts (vpre)
+proc tune::lock_point {levels frequencies target near} {
+    if {[llength $levels] != [llength $frequencies] || [llength $levels] < 2} {
+        error "tune: a curve needs two or more points, each with a frequency"
+    }
+    foreach value [list {*}$levels {*}$frequencies $target $near] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "tune: '$value' is not a number"
+        }
+    }
+    set pairs [lsort -real -index 0 [lmap level $levels frequency $frequencies {list $level $frequency}]]
+    set best {}
+    foreach first [lrange $pairs 0 end-1] second [lrange $pairs 1 end] {
+        lassign $first v0 f0
+        lassign $second v1 f1
+        if {$f1 <= $f0 || $target < $f0 || $target > $f1} continue
+        set level [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        if {$best eq "" || abs($level - $near) < abs($best - $near)} {
+            set best $level
+        }
+    }
+    if {$best eq ""} {
+        error "tune: the curve does not rise through $target MHz from [lindex $pairs 0 0] to [lindex $pairs end 0] V"
+    }
+    return $best
+}
+
+# df/dvdd in MHz/V from the frequencies (MHz) with the supply step (V) above
+# and below vdd
+proc tune::pushing {high low step} {
+    if {$step <= 0} {
+        error "tune: the supply step must be positive"
+    }
+    return [expr {($high - $low) / (2.0 * $step)}]
+}
+
+# amplitude (mV) of a sinusoidal supply ripple at offset (Hz) whose
+# narrow-band FM sideband, 20 log10(pushing A / (2 offset)) dBc, reaches dbc.
+# The loop's gain at the offset is taken as negligible, so the ripple pushes
+# the vco as if it ran free.
+proc tune::ripple_mv {pushing_mhz_per_v {offset {}} {dbc {}}} {
+    variable ripple_offset_hz
+    variable ripple_dbc
+    if {$offset eq ""} {
+        set offset $ripple_offset_hz
+    }
+    if {$dbc eq ""} {
+        set dbc $ripple_dbc
+    }
+    foreach value [list $pushing_mhz_per_v $offset $dbc] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "tune: '$value' is not a number"
+        }
+    }
+    if {$pushing_mhz_per_v == 0 || $offset <= 0} {
+        error "tune: no ripple limit without pushing and a positive offset"
+    }
+    return [expr {2.0 * $offset * pow(10.0, $dbc / 20.0) / (abs($pushing_mhz_per_v) * 1e6) * 1e3}]
+}
+
+# frequencies (Hz) of the loaded vco in a band with vtune held at level
+# through 1.4 kohm and the whole supply push_step above and below vdd, the
+# two decks run together
+proc tune::push_run {band level} {
+    variable push_step
+    variable push_start
+    variable push_dwell
+    set decks {}
+    foreach {name offset} [list high $push_step low [expr {-$push_step}]] {
+        set folder [file join [vco::setting SIGNOFF_DIR] push_$name]
+        file mkdir $folder
+        file delete [file join $folder tank.txt]
+        set deck [file join $folder run.sp]
+        set stop [vco::deck $deck $band [list $level] $push_start $push_dwell $offset]
+        lappend decks $deck
+    }
+    vco::run_decks $decks
+    set frequencies {}
+    foreach deck $decks {
+        set rows [wave::read_table [file join [file dirname $deck] tank.txt] {vd vtune}]
+        if {[lindex $rows end 0] < $stop * 0.999} {
+            error "tune: the pushing run $deck stopped at [lindex $rows end 0] s"
+        }
+        lappend frequencies [dict get [lindex [vco::settle $rows $push_start $push_dwell 1] 0] frequency]
+    }
+    return $frequencies
+}
+
 proc tune::run {} {
+    variable push_step
     set vdd [vco::setting SIGNOFF_VDD]
     set vpre [expr {round(($vdd - 0.6) * 1000) / 1000.0}]
     set levels [grid $vdd $vpre]
@@ -138,6 +237,7 @@ proc tune::run {} {
     set spans {}
     set slopes {}
     set at_vpre {}
+    set curves {}
     set amplitude_min {}
     foreach band {0 1 2 3} {
         set frequencies {}
@@ -148,6 +248,7 @@ proc tune::run {} {
                 set amplitude_min $amplitude
             }
         }
+        dict set curves $band $frequencies
         set span [span $levels $frequencies]
         lappend spans $span
         lappend slopes [slope_min $levels $frequencies]
@@ -167,6 +268,20 @@ proc tune::run {} {
     puts [format "kvco_mhz_per_v = %.3f" [dict get $kvco $pick]]
     puts "band_pick = $pick"
     puts [format "amplitude_min_v = %.4f" $amplitude_min]
+
+    # pushing at the lock point of the picked band
+    set lock_v [lock_point $levels [dict get $curves $pick] [expr {$vco::target_hz / 1e6}] $vpre]
+    lassign [push_run $pick $lock_v] high low
+    set high [expr {$high / 1e6}]
+    set low [expr {$low / 1e6}]
+    set pushing [pushing $high $low $push_step]
+    set step_mv [expr {round($push_step * 1000)}]
+    puts [format "lock_vtune_v = %.4f" $lock_v]
+    puts [format "kvco_lock_mhz_per_v = %.3f" [slope_at $levels [dict get $curves $pick] $lock_v]]
+    puts [format "f_vdd_plus_%dmv_mhz = %.3f" $step_mv $high]
+    puts [format "f_vdd_minus_%dmv_mhz = %.3f" $step_mv $low]
+    puts [format "pushing_mhz_per_v = %.2f" $pushing]
+    puts [format "ripple_50dbc_mv = %.3f" [ripple_mv $pushing]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -42,9 +42,13 @@ proc vco::kick_sigma {celsius ohm step} {
 
 # loaded vco with its coil, the prescaler dividing and the lo load; en, start
 # and the band pins come from cmos-like sources through 1 kohm
-proc vco::circuit {band vtune_node {enable {}}} {
+# (a supply offset in volts moves every source at {vdd} by that much)
+proc vco::circuit {band vtune_node {enable {}} {supply_offset 0}} {
     variable kick_step
     variable tank_ohm
+    if {$supply_offset != 0} {
+        return [string map [list "{vdd}" [format "{vdd%+.4g}" $supply_offset]] [circuit $band $vtune_node $enable]]
+    }
     if {$band ni {0 1 2 3}} {
         error "vco: band code '$band' is not 0 to 3"
     }
@@ -108,7 +112,8 @@ proc vco::levels {levels start dwell} {
 # vtune is held at each level in turn from a source through 1.4 kohm (the
 # loop filter's R3); start is the time of the first step, after start-up.
 # The level vpre takes vtune from the bias's own vpre through the same 1.4 kohm.
-proc vco::deck {path band levels {start 80e-9} {dwell 30e-9}} {
+# A supply offset moves the whole supply (vco::circuit).
+proc vco::deck {path band levels {start 80e-9} {dwell 30e-9} {supply_offset 0}} {
     if {$levels eq "vpre"} {
         set stop [expr {$start + $dwell}]
         set drive "rtune vpre vtune 1.4k"
@@ -123,7 +128,7 @@ proc vco::deck {path band levels {start 80e-9} {dwell 30e-9}} {
     # the trapezoidal rule keeps an oscillator's frequency where gear needs half
     # the step: at 20 ps it matched gear at 10 ps within 70 ppm in half the time
     puts $handle ".option seed=[seed] method=trap"
-    puts $handle [circuit $band vtune]
+    puts $handle [circuit $band vtune {} $supply_offset]
     puts $handle $drive
     puts $handle ""
     puts $handle ".save v(tank_p) v(tank_n) v(vtune)"

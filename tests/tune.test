@@ -57,4 +57,66 @@ test tune-12 {grid holds 0 V, vdd, the range ends and vpre with its neighbours} 
         [expr {0.43 in $levels}] [expr {0.48 in $levels}] [expr {0.53 in $levels}] [expr {0.5 in $levels}]
 } -result {0.0 1.08 1 1 1 1 1 0}
 
+test tune-13 {lock point interpolated on the rising curve} -body {
+    near [tune::lock_point {0.3 0.4 0.5 0.6} {880 900 920 940} 916 0.6] 0.48 1e-9
+} -result 1
+
+test tune-14 {lock point found in any order of the points} -body {
+    near [tune::lock_point {0.6 0.3 0.5 0.4} {940 880 920 900} 910 0.6] 0.45 1e-9
+} -result 1
+
+test tune-15 {of two rising crossings, the one nearer vpre, with vpre on either side} -body {
+    set levels {0.0 0.1 0.2 0.6 0.8 1.0}
+    set frequencies {900 920 910 905 925 930}
+    list [near [tune::lock_point $levels $frequencies 916 0.1] 0.08 1e-9] \
+        [near [tune::lock_point $levels $frequencies 916 0.9] 0.71 1e-9]
+} -result {1 1}
+
+test tune-16 {a band that never reaches the target fails} -body {
+    tune::lock_point {0.0 0.6 1.2} {930 950 960} 916 0.6
+} -returnCodes error -match glob -result {*does not rise through 916 MHz from 0.0 to 1.2 V}
+
+test tune-17 {a crossing on a falling curve alone fails} -body {
+    tune::lock_point {0.0 0.6 1.2} {930 910 900} 916 0.6
+} -returnCodes error -match glob -result {*does not rise through*}
+
+test tune-18 {a garbled or short curve fails} -body {
+    list [catch {tune::lock_point {0.3 0.6} {900 nan} 916 0.6} a] $a \
+        [catch {tune::lock_point {0.3 0.6} {900} 916 0.6} b] $b
+} -result {1 {tune: 'nan' is not a number} 1 {tune: a curve needs two or more points, each with a frequency}}
+
+test tune-19 {pushing keeps its sign: frequency falling with the supply is negative} -body {
+    list [format %.3f [tune::pushing 912.9 919.1 0.02]] [format %.3f [tune::pushing 919.1 912.9 0.02]]
+} -result {-155.000 155.000}
+
+test tune-20 {pushing with no supply step fails} -body {
+    tune::pushing 912.9 919.1 0
+} -returnCodes error -match glob -result {*step must be positive}
+
+test tune-21 {ripple for a -50 dBc sideband at 28.625 MHz, either sign of pushing} -body {
+    list [format %.4f [tune::ripple_mv -155.0]] [format %.4f [tune::ripple_mv 155.0]]
+} -result {1.1680 1.1680}
+
+test tune-22 {the ripple's sideband is the asked level: 20 log10(pushing A / (2 fm))} -body {
+    set a [tune::ripple_mv -140.0 28.625e6 -40.0]
+    format %.3f [expr {20.0 * log10(140.0e6 * $a * 1e-3 / (2.0 * 28.625e6))}]
+} -result -40.000
+
+test tune-23 {twice the pushing halves the ripple} -body {
+    format %.4f [expr {[tune::ripple_mv -80.0] / [tune::ripple_mv -160.0]}]
+} -result 2.0000
+
+test tune-24 {no pushing, or a garbled one, fails} -body {
+    list [catch {tune::ripple_mv 0.0} a] $a [catch {tune::ripple_mv -15x} b] $b
+} -result {1 {tune: no ripple limit without pushing and a positive offset} 1 {tune: '-15x' is not a number}}
+
+test tune-25 {a supply offset moves every source at vdd, and none moves without it} -body {
+    set plain [vco::circuit 3 vtune]
+    set up [vco::circuit 3 vtune {} 0.02]
+    set down [vco::circuit 3 vtune {} -0.02]
+    list [regexp -all {\{vdd\}} $plain] [regexp -all {\{vdd\+0\.02\}} $up] [regexp -all {\{vdd\}} $up] \
+        [regexp -all {\{vdd-0\.02\}} $down] [expr {[string map {"{vdd+0.02}" "{vdd}"} $up] eq $plain}] \
+        [regexp -line -inline {^vsupply .*$} $down]
+} -result {5 5 0 5 1 {{vsupply vdd 0 {vdd-0.02}}}}
+
 cleanupTests
