@@ -518,6 +518,54 @@ proc datasheet::standby {spec corners} {
     return $currents
 }
 
+# the supply ripple at the reference frequency that keeps the reference spur
+# under -50 dBc, from the pushing that the tune bench printed at each corner,
+# as the lines of its section; the worst corner allows the least ripple
+proc datasheet::supply_ripple {spec corners run_label} {
+    set lines [list {Corner {Lock point vtune (V)} {Pushing (MHz/V)} {Ripple for -50 dBc (mV)}}]
+    set worst {}
+    foreach corner $corners {
+        set path [file join $spec tune $corner command.log]
+        lassign [printed $path] values
+        set steps [lmap name [dict keys $values] {
+            expr {[regexp {^f_vdd_plus_([0-9]+)mv_mhz$} $name -> step] ? $step : [continue]}
+        }]
+        if {[llength $steps] != 1} {
+            error "datasheet: $path: [llength $steps] supply steps of the pushing runs, not one"
+        }
+        set ripple [figure $values ripple_50dbc_mv $path]
+        set pushing [figure $values pushing_mhz_per_v $path]
+        if {$ripple <= 0} {
+            error "datasheet: $path: ripple_50dbc_mv is not positive: $ripple"
+        }
+        lappend lines [list $corner [format %.3f [figure $values lock_vtune_v $path]] \
+            [format %.1f $pushing] [format %.3f $ripple]]
+        if {$worst eq "" || $ripple < [lindex $worst 1]} {
+            set worst [list $corner $ripple $pushing [lindex $steps 0]]
+        }
+    }
+    if {$worst eq ""} {
+        error "datasheet: no corner for the supply ripple"
+    }
+    lassign $worst corner ripple pushing step
+    set text [heading "Supply ripple" -]
+    lappend text [paragraph "The VCO's varactor gates are the tank nodes, which the coil's centre tap\
+        holds at vdd, while their wells sit at vtune, so the supply pushes the frequency by about\
+        minus the tuning slope. The tune bench holds vtune at the lock point of the picked band, where its\
+        tuning curve reaches 916.0 MHz, through the loop filter's 1.4 kohm and runs the loaded VCO\
+        with the whole supply $step mV above and below vdd. A sinusoidal ripple of amplitude A at\
+        28.625 MHz on vdd at the IP's pins modulates the carrier's frequency by the pushing times A,\
+        and the narrow-band FM sideband lies at 20 log10(pushing A / (2 x 28.625 MHz)) dBc, on the\
+        reference spur's frequencies. The loop's gain at 28.625 MHz is taken as negligible, since\
+        its crossover lies more than a decade below. The reference spur from supply ripple then\
+        stays under -50 dBc for a ripple amplitude below [format %.2f $ripple] mV, set at $corner,\
+        the worst corner, where the pushing is [format %.1f $pushing] MHz/V. The ripple that\
+        reaches vtune through the pump and the filter, and the amplitude modulation, are left\
+        out. No row of the specification judges this figure."] ""
+    lappend text [crossings::rst_table "Supply pushing at the lock point, $run_label" "18 18 18 22" $lines] ""
+    return $text
+}
+
 # the Leeson curve from what the phase_noise bench printed, which must give
 # its own printed figure at 1 MHz
 proc datasheet::leeson_curve {values celsius path} {
@@ -982,6 +1030,8 @@ proc datasheet::document {data} {
         greatest at $highest ([number [dict get $currents $highest]] uA). The limit of\
         [join $limits {, and of }]."] ""
     lappend text [crossings::rst_table "Standby current, $run_label" "20 16 30" $lines] ""
+
+    lappend text {*}[supply_ripple [file join [dict get $data run] build signoff $main spec] [dict keys $corners] $run_label]
 
     # plots
     lappend text {*}[heading "Plots" -]

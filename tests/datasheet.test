@@ -316,7 +316,44 @@ test datasheet-46 {a folder that is no git clone fails} -body {
     datasheet::identity [file join [temporaryDirectory] datasheet_none]
 } -returnCodes error -match glob -result {*no such run*}
 
-foreach folder {datasheet_run datasheet_short datasheet_ports datasheet_broken datasheet_no_noise picks} {
+# supply ripple from the tune bench's pushing
+
+proc ripple_run {name steep} {
+    set run [make_run $name [list build/signoff/hulver/spec/tune/$steep/command.log datasheet_tune_steep.txt]]
+    return [file join $run build signoff hulver spec]
+}
+
+test datasheet-47 {the worst corner allows the least ripple, wherever it stands} -body {
+    lmap steep {slow fast tt} {
+        set text [join [datasheet::supply_ripple [ripple_run datasheet_ripple $steep] {tt slow fast} "CI run"] \n]
+        regexp -inline {below \S+ mV, set at [a-z_]+} [string map {\n { }} $text]
+    }
+} -result {{{below 1.20 mV, set at slow}} {{below 1.20 mV, set at fast}} {{below 1.20 mV, set at tt}}}
+
+test datasheet-48 {each corner's pushing and ripple in the table, the step from the printed names} -body {
+    set text [join [datasheet::supply_ripple [ripple_run datasheet_ripple fast] {tt fast} "CI run"] \n]
+    list [regexp -all -inline -line {^     - .*$} $text] [regexp -inline {whole supply \S+ mV} $text] \
+        [regexp -inline {is \S+ MHz/V} [string map {\n { }} $text]]
+} -result {{{     - Lock point vtune (V)} {     - Pushing (MHz/V)} {     - Ripple for -50 dBc (mV)} {     - 0.697} {     - -112.9} {     - 1.604} {     - 0.471} {     - -151.3} {     - 1.197}} {{whole supply 20 mV}} {{is -151.3 MHz/V}}}
+
+test datasheet-49 {a tune log without the ripple fails} -body {
+    set run [make_run datasheet_ripple [list build/signoff/hulver/spec/tune/fast/command.log datasheet_tune_no_ripple.txt]]
+    datasheet::supply_ripple [file join $run build signoff hulver spec] {tt slow fast} "CI run"
+} -returnCodes error -match glob -result {*fast/command.log: no ripple_50dbc_mv}
+
+test datasheet-50 {a garbled ripple fails} -body {
+    set run [make_run datasheet_ripple [list build/signoff/hulver/spec/tune/slow/command.log datasheet_tune_garbled.txt]]
+    datasheet::supply_ripple [file join $run build signoff hulver spec] {tt slow fast} "CI run"
+} -returnCodes error -match glob -result {*ripple_50dbc_mv is not a number: '1.6O4'}
+
+test datasheet-51 {the document states the ripple with its worst corner} -body {
+    set text [datasheet::document [datasheet::collect [make_run datasheet_ripple \
+        [list build/signoff/hulver/spec/tune/slow/command.log datasheet_tune_steep.txt]] abc1234]]
+    list [string match "*\nSupply ripple\n-------------\n*" $text] \
+        [regexp -inline {below \S+ mV, set at [a-z_]+} [string map {\n { }} $text]]
+} -result {1 {{below 1.20 mV, set at slow}}}
+
+foreach folder {datasheet_run datasheet_short datasheet_ports datasheet_broken datasheet_no_noise datasheet_ripple picks} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests
