@@ -10,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS)) \
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists counter model layout lock start-phase lock-cold lock-reference tune-wiring test tcltest signoff plots datasheet clean
+.PHONY: all netlists counter model layout lock start-phase lock-cold lock-reference lock-supply tune-wiring test tcltest signoff plots datasheet clean
 
 all: netlists lock
 
@@ -85,6 +85,11 @@ lock: netlists layout
 # the lock from a filter left at 0.1 V by a cold supply, outside CI
 lock-cold: netlists layout
 	signoff sim signoff/hulver.toml lock_cold --corner tt
+
+# the lock run with vdd through a 1 nH bond wire to the on-chip decoupling and
+# the supply 20 mV lower from 2.0 us, run on to 3.0 us, outside CI
+lock-supply: netlists layout
+	signoff sim signoff/hulver.toml lock_supply --corner tt -j 1 --out build/signoff/lock_supply
 
 # the lock run with the finer step and tighter tolerance that the lock
 # bench's own settings were checked against, outside CI

@@ -24,6 +24,17 @@ namespace eval lock {
         run {options "reltol=1e-3 klu method=trap" step 35p}
         reference {options "" step 15p}
     }
+    # the supply run (make lock-supply): the source steps by step_v at
+    # step_time, with edge for its ramp, and the run goes on to stop; the
+    # pin's figures are taken over span_periods reference periods
+    variable supply {
+        stop 3.0e-6
+        step_time 2.0e-6
+        step_v -0.02
+        edge 1e-9
+        span_periods 14
+    }
+    variable recovery_ppm {200.0 20.0}
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
@@ -236,6 +247,118 @@ proc lock::spur_dbc {times values carrier offset from to {step 20e-12}} {
     return [expr {10.0 * log10($spur / $carrier_power)}]
 }
 
+# frequency averaged over each reference period from the first crossing at
+# or after from, as {start end frequency}; a partial period at the end is left out
+proc lock::period_frequencies {edges from target period} {
+    set cycles [expr {int(round($target * $period))}]
+    set first {}
+    for {set i 0} {$i < [llength $edges]} {incr i} {
+        if {[lindex $edges $i] >= $from} {
+            set first $i
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "lock: no crossing after $from s"
+    }
+    set periods {}
+    for {set i $first} {$i + $cycles < [llength $edges]} {incr i $cycles} {
+        set start [lindex $edges $i]
+        set end [lindex $edges [expr {$i + $cycles}]]
+        lappend periods [list $start $end [expr {$cycles / ($end - $start)}]]
+    }
+    if {[llength $periods] < 2} {
+        error "lock: fewer than two reference periods after $from s"
+    }
+    return $periods
+}
+
+# the period frequency farthest from the target, as its signed deviation in Hz
+# and the end of its period
+proc lock::excursion {periods target} {
+    set worst {}
+    foreach period $periods {
+        lassign $period start end frequency
+        set deviation [expr {$frequency - $target}]
+        if {$worst eq "" || abs($deviation) > abs([lindex $worst 0])} {
+            set worst [list $deviation $end]
+        }
+    }
+    if {$worst eq ""} {
+        error "lock: no reference period"
+    }
+    return $worst
+}
+
+# time from a moment to the end of the last period whose frequency lies
+# outside the tolerance, 0 if none does; empty if the last period does, since
+# the run then ends before the frequency is back
+proc lock::recovery {periods target tolerance_ppm from} {
+    if {![llength $periods]} {
+        error "lock: no reference period"
+    }
+    set last_out -1
+    set index 0
+    foreach period $periods {
+        if {[error_ppm [lindex $period 2] $target] > $tolerance_ppm} {
+            set last_out $index
+        }
+        incr index
+    }
+    if {$last_out == [llength $periods] - 1} {
+        return {}
+    }
+    if {$last_out < 0} {
+        return 0.0
+    }
+    return [expr {[lindex $periods $last_out 1] - $from}]
+}
+
+# amplitude of the component at frequency over a window, from the trapezoidal
+# Fourier integral on the samples' own grid; the window should hold whole
+# periods of every component
+proc lock::tone_amplitude {times values frequency from to} {
+    set w [expr {2.0 * acos(-1) * $frequency}]
+    set re 0.0
+    set im 0.0
+    set span 0.0
+    set t0 {}
+    foreach t $times v $values {
+        if {$t0 ne "" && $t > $from && $t0 < $to} {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t, $to)}]
+            if {$b > $a} {
+                set va [expr {$v0 + ($v - $v0) * ($a - $t0) / ($t - $t0)}]
+                set vb [expr {$v0 + ($v - $v0) * ($b - $t0) / ($t - $t0)}]
+                set re [expr {$re + 0.5 * ($va * cos($w * $a) + $vb * cos($w * $b)) * ($b - $a)}]
+                set im [expr {$im + 0.5 * ($va * sin($w * $a) + $vb * sin($w * $b)) * ($b - $a)}]
+                set span [expr {$span + $b - $a}]
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    if {$span < 0.999 * ($to - $from)} {
+        error "lock: the samples do not cover $from to $to s"
+    }
+    return [expr {2.0 * hypot($re, $im) / $span}]
+}
+
+# the sample after a moment farthest from a level, as its signed distance
+proc lock::deviation {times values level from} {
+    set worst {}
+    foreach t $times v $values {
+        if {$t < $from} continue
+        if {$worst eq "" || abs($v - $level) > abs($worst)} {
+            set worst [expr {$v - $level}]
+        }
+    }
+    if {$worst eq ""} {
+        error "lock: no sample after $from s"
+    }
+    return $worst
+}
+
 # seeded gaussian current samples across the tank while the oscillator starts;
 # after kick_until the source is silent, so it sets no more breakpoints
 proc lock::kick {seed sigma step until} {
@@ -250,6 +373,75 @@ proc lock::kick {seed sigma step until} {
     }
     lappend points [format %.4g $until] 0
     return $points
+}
+
+# The IP's vdd through a bond wire of 1 nH and 0.1 ohm (about 1 mm of 25 um
+# gold, its resistance raised by the skin effect at hundreds of MHz) from a
+# source that steps after lock; vss stays ideal. The IP's decoupling is 18.8 pF
+# of cap_cmim from vdd to vss, which holds the pin at the clock's edges, and
+# 78.9 pF, about four times as much, behind 4.4 ohm of rsil, about
+# 0.6 sqrt(L / 18.8 pF), which damps the wire's resonance with both. Without
+# the resistor the 98 pF would resonate with the wire near 510 MHz at a Q of
+# sqrt(L / C) / R, about 32, and ring for 2 L / R = 20 ns after every edge.
+proc lock::supply_network {} {
+    variable supply
+    set step_time [dict get $supply step_time]
+    return [format {* the supply: a source at vdd stepping by %+.0f mV at %.3g us, a bond wire to the pin
+vsupply vdd_source 0 pwl(0 {vdd} %.6g {vdd} %.6g {vdd%+.4g})
+lbond vdd_source vdd_bond 1n
+rbond vdd_bond vdd 0.1
+* on-chip decoupling: 26 cap_cmim of 50 um square, 21 of them behind the damping rsil
+xdecouple vdd 0 cap_cmim w=50u l=50u m=5
+xdamp_c vdd vdd_damp cap_cmim w=50u l=50u m=21
+xdamp_r vdd_damp 0 0 rsil w=10u l=5u} \
+        [expr {[dict get $supply step_v] * 1e3}] [expr {$step_time * 1e6}] $step_time \
+        [expr {$step_time + [dict get $supply edge]}] [dict get $supply step_v]]
+}
+
+# the pin's impedance to vss through the supply network alone, from an .ac
+# run with a unit current into the pin: the peak, its frequency, and the
+# impedance at the reference frequency
+proc lock::supply_impedance {folder} {
+    variable ref_hz
+    set deck [file join $folder supply_ac.sp]
+    set handle [open $deck w]
+    puts $handle "* the supply network alone, driven by a unit ac current at the pin"
+    puts $handle ".include [vco::setting SIGNOFF_HEADER]"
+    puts $handle [supply_network]
+    puts $handle "iprobe vdd 0 dc 0 ac 1"
+    puts $handle ".control"
+    puts $handle "ac dec 200 1meg 10g"
+    puts $handle "let z = mag(v(vdd))"
+    puts $handle "wrdata [file join $folder supply_ac.txt] z"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    file delete [file join $folder supply_ac.txt]
+    simulate $deck
+    set rows [wave::read_table [file join $folder supply_ac.txt] {z}]
+    return [impedance_figures [wave::column $rows 0] [wave::column $rows 1] $ref_hz]
+}
+
+# peak of an impedance curve with its frequency, and its value at a
+# frequency, interpolated on a log frequency axis
+proc lock::impedance_figures {frequencies impedances at} {
+    set peak {}
+    set value {}
+    set f0 {}
+    foreach f $frequencies z $impedances {
+        if {$peak eq "" || $z > [lindex $peak 1]} {
+            set peak [list $f $z]
+        }
+        if {$f0 ne "" && $f0 <= $at && $f >= $at && $f > $f0} {
+            set value [expr {$z0 + ($z - $z0) * log($at / $f0) / log($f / $f0)}]
+        }
+        set f0 $f
+        set z0 $z
+    }
+    if {$value eq ""} {
+        error "lock: the impedance curve does not reach $at Hz"
+    }
+    return [list {*}$peak $value]
 }
 
 proc lock::deck {path band seed {mode run} {stop {}} {shift 0.0}} {
@@ -272,16 +464,17 @@ proc lock::deck {path band seed {mode run} {stop {}} {shift 0.0}} {
     set kick [lock::kick $seed $sigma $step $kick_until]
     set band1 [expr {$band >> 1 ? "{vdd}" : 0}]
     set band0 [expr {$band & 1 ? "{vdd}" : 0}]
+    set supply [expr {$mode eq "supply" ? [supply_network] : "vsupply vdd 0 {vdd}"}]
     set handle [open $path w]
     puts $handle "* hulver_pll from enable, band $band"
     puts $handle ".include [vco::setting SIGNOFF_HEADER]"
     puts $handle ".include [vco::setting SIGNOFF_NETLIST]"
     puts $handle ".include [file join $root build netlist hulver_pll.spice]"
     puts $handle [string map [list @PERIOD@ [format %.6g $period] @HIGH@ [format %.6g [expr {$period / 2 - 200e-12}]] \
-        @BAND1@ $band1 @BAND0@ $band0 @STOP@ $stop \
+        @BAND1@ $band1 @BAND0@ $band0 @STOP@ $stop @SUPPLY@ $supply \
         @REF@ [format %.6g [expr {$ref_edge - 100e-12 - $shift}]] \
         @EN0@ [format %.6g [expr {$en_edge - 100e-12}]] @EN1@ [format %.6g [expr {$en_edge + 100e-12}]]] {
-vsupply vdd 0 {vdd}
+@SUPPLY@
 * ref from 50 ohm with 200 ps edges; en rises just after a ref edge
 vref ref_source 0 pulse(0 {vdd} @REF@ 200p 200p @HIGH@ @PERIOD@)
 rref ref_source ref 50
@@ -311,12 +504,15 @@ xload_n lo_n 0 cap_cmim w=5.8e-6 l=5.8e-6}]
     puts $handle ".tran 10p $stop 0 [dict get $settings step]"
     puts $handle ".control"
     puts $handle "set num_threads=1"
-    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply) v(xdut.fb) v(xdut.ref_gated) v(xdut.start) v(xdut.clk)"
+    puts $handle "save v(lo_p) v(lo_n) v(xdut.vcp) v(xdut.vtune) i(vsupply) v(xdut.fb) v(xdut.ref_gated) v(xdut.start) v(xdut.clk)[expr {$mode eq "supply" ? " v(vdd)" : ""}]"
     puts $handle "run"
     puts $handle "let lo = v(lo_p) - v(lo_n)"
     puts $handle "let idd = -i(vsupply)"
     puts $handle "wrdata [file join [file dirname $path] loop.txt] lo v(xdut.vcp) v(xdut.vtune) idd"
     puts $handle "wrdata [file join [file dirname $path] edges.txt] v(xdut.fb) v(xdut.ref_gated) v(xdut.start) v(xdut.clk)"
+    if {$mode eq "supply"} {
+        puts $handle "wrdata [file join [file dirname $path] supply.txt] v(vdd)"
+    }
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
@@ -362,8 +558,9 @@ proc lock::simulate {deck} {
     }
 }
 
-# figures of a finished run, and its waveforms for other measurements
-proc lock::measure {folder} {
+# figures of a finished run, and its waveforms for other measurements; the
+# lock time is read from the run up to until where that is given
+proc lock::measure {folder {until {}}} {
     variable target_hz
     variable ref_hz
     variable stop
@@ -386,7 +583,14 @@ proc lock::measure {folder} {
     dict set figures freq_mhz [format %.6f [expr {$frequency / 1e6}]]
     dict set figures freq_error_ppm [format %.3f [error_ppm $frequency $target_hz]]
     dict set figures idd_ma [format %.4f [expr {[mean $times $idd $from $to] * 1e3}]]
-    dict set figures lock_time_us [format %.4f [expr {[lock_time $times $lo $target_hz [expr {1.0 / $ref_hz}] $tolerance_ppm] * 1e6}]]
+    set lock_times $times
+    set lock_lo $lo
+    if {$until ne ""} {
+        set last [expr {[lsearch -real -sorted -bisect $times $until]}]
+        set lock_times [lrange $times 0 $last]
+        set lock_lo [lrange $lo 0 $last]
+    }
+    dict set figures lock_time_us [format %.4f [expr {[lock_time $lock_times $lock_lo $target_hz [expr {1.0 / $ref_hz}] $tolerance_ppm] * 1e6}]]
     dict set figures vtune_start_v [format %.4f [lindex $vtune 0]]
     dict set figures standby_ua [format %.3f [expr {[lindex $idd 0] * 1e6}]]
     dict set figures vcp_min_v [format %.4f $vcp_min]
@@ -402,14 +606,87 @@ proc lock::measure {folder} {
     return [list $figures $rows $edges]
 }
 
+# figures of the supply step in a finished supply run, the notes on what the
+# run did not reach, and a failure where the frequency is not back within the
+# first tolerance; the frequency is averaged over each reference period
+proc lock::supply_figures {folder} {
+    variable supply
+    variable target_hz
+    variable ref_hz
+    variable recovery_ppm
+    set stop [dict get $supply stop]
+    set step [dict get $supply step_time]
+    set period [expr {1.0 / $ref_hz}]
+    set span [expr {[dict get $supply span_periods] * $period}]
+    set rows [wave::read_table [file join $folder loop.txt] {lo vcp vtune idd}]
+    set pins [wave::read_table [file join $folder supply.txt] {vdd}]
+    foreach table [list $rows $pins] {
+        if {[lindex $table end 0] < $stop * 0.999} {
+            error "lock: the supply run stopped at [lindex $table end 0] s"
+        }
+    }
+    set edges [wave::crossings [wave::column $rows 0] [wave::column $rows 1] 0.0 rise]
+    set figures [dict create]
+    set notes {}
+    set failures {}
+
+    set before {}
+    foreach entry [period_frequencies $edges [expr {$step - $span}] $target_hz $period] {
+        if {[lindex $entry 1] <= $step} {
+            lappend before $entry
+        }
+    }
+    lassign [excursion $before $target_hz] deviation
+    dict set figures error_before_step_ppm [format %.1f [expr {abs($deviation) / $target_hz * 1e6}]]
+    set periods [period_frequencies $edges $step $target_hz $period]
+    lassign [excursion $periods $target_hz] deviation at
+    dict set figures freq_excursion_mhz [format %.4f [expr {$deviation / 1e6}]]
+    dict set figures freq_excursion_ppm [format %.1f [expr {$deviation / $target_hz * 1e6}]]
+    dict set figures freq_excursion_at_us [format %.4f [expr {($at - $step) * 1e6}]]
+    foreach tolerance $recovery_ppm {
+        set back [recovery $periods $target_hz $tolerance $step]
+        if {$back eq ""} {
+            set note [format "not back within %.0f ppm by %.2f us" $tolerance [expr {$stop * 1e6}]]
+            lappend notes $note
+            if {$tolerance == [lindex $recovery_ppm 0]} {
+                lappend failures "lock: after the supply step the frequency is $note"
+            }
+        } else {
+            dict set figures recovery_[format %.0f $tolerance]ppm_us [format %.4f [expr {$back * 1e6}]]
+        }
+    }
+
+    set times [wave::column $pins 0]
+    set values [wave::column $pins 1]
+    set level [mean $times $values [expr {$step - $span}] $step]
+    dict set figures pin_before_v [format %.5f $level]
+    dict set figures pin_ripple_fref_mv [format %.4f [expr {[tone_amplitude $times $values $ref_hz [expr {$step - $span}] $step] * 1e3}]]
+    set first [lsearch -real -sorted -bisect $times [expr {$step - $span}]]
+    set last [lsearch -real -sorted -bisect $times $step]
+    lassign [extremes [lrange $times $first $last] [lrange $values $first $last] 0] low high
+    dict set figures pin_ripple_pp_mv [format %.3f [expr {($high - $low) * 1e3}]]
+    dict set figures pin_excursion_mv [format %.3f [expr {[deviation $times $values $level $step] * 1e3}]]
+    dict set figures pin_settled_mv [format %.3f [expr {([mean $times $values [expr {$stop - $span}] $stop] - $level) * 1e3}]]
+    return [list $figures $notes $failures]
+}
+
 proc lock::run {{mode run}} {
     variable phase_guard
+    variable supply
     set folder [file join [vco::setting SIGNOFF_DIR] loop]
-    set prepared [place_release [prepare $folder $mode]]
+    set stop [expr {$mode eq "supply" ? [dict get $supply stop] : ""}]
+    set prepared [place_release [prepare $folder $mode] $stop]
     puts "band_pick = [dict get $prepared band]"
     puts "vpre_v = [format %.4f [dict get $prepared vpre]]"
+    if {$mode eq "supply"} {
+        lassign [supply_impedance $folder] peak_hz peak_ohm ref_ohm
+        puts "supply_peak_ohm = [format %.3f $peak_ohm]"
+        puts "supply_peak_mhz = [format %.1f [expr {$peak_hz / 1e6}]]"
+        puts "supply_fref_ohm = [format %.4f $ref_ohm]"
+    }
     simulate [dict get $prepared deck]
-    set figures [lindex [measure $folder] 0]
+    set until [expr {$mode eq "supply" ? [dict get $supply step_time] : ""}]
+    set figures [lindex [measure $folder $until] 0]
     dict for {name value} $figures {
         puts "$name = $value"
     }
@@ -417,16 +694,29 @@ proc lock::run {{mode run}} {
     puts "start_freq_mhz = [format %.3f [expr {[dict get $prepared start_hz] / 1e6}]]"
     puts "start_phase_target = [format %.4f $target]"
     puts "ref_shift_ns = [format %.4f [expr {[dict get $prepared shift] * 1e9}]]"
+    set failures {}
+    if {$mode eq "supply"} {
+        lassign [supply_figures $folder] step_figures notes failures
+        dict for {name value} $step_figures {
+            puts "$name = $value"
+        }
+        foreach note $notes {
+            puts "note: $note"
+        }
+    }
     set miss [phase_difference [dict get $figures start_phase] $target]
     if {abs($miss) > $phase_guard} {
-        error [format "lock: the release fell at phase %.3f, %.3f cycles from the target %.3f" \
+        lappend failures [format "lock: the release fell at phase %.3f, %.3f cycles from the target %.3f" \
             [dict get $figures start_phase] $miss $target]
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
     }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set mode [expr {[llength $argv] ? [lindex $argv 0] : "run"}]
-    if {$mode ni {run cold reference}} {
+    if {$mode ni {run cold reference supply}} {
         puts stderr "lock: unknown mode '$mode'"
         exit 1
     }

@@ -192,4 +192,114 @@ test lock-20 {too few vco cycles before start fails} -body {
     lock::start_frequency {1e-9 2e-9} 150e-9 [expr {1 / 28.625e6}]
 } -returnCodes error -match glob -result {*fewer than three*}
 
+# rising crossing times of a vco that runs at 916 MHz, then at each offset in
+# ppm for the given number of reference periods of 32 cycles, then at 916 MHz
+proc stepped_edges {offsets {before 20} {after 20}} {
+    set edges {}
+    set t 0.0
+    set schedule [list 0.0 $before]
+    foreach {ppm periods} $offsets {
+        lappend schedule $ppm $periods
+    }
+    lappend schedule 0.0 $after
+    foreach {ppm periods} $schedule {
+        set cycle [expr {1.0 / (916.0e6 * (1.0 + $ppm * 1e-6))}]
+        for {set i 0} {$i < 32 * $periods} {incr i} {
+            lappend edges $t
+            set t [expr {$t + $cycle}]
+        }
+    }
+    lappend edges $t
+    return $edges
+}
+
+set period_s [expr {1 / 28.625e6}]
+
+test lock-21 {one frequency a reference period, from the first crossing after a time} -body {
+    set edges [stepped_edges {1000.0 3} 4 4]
+    set periods [lock::period_frequencies $edges [lindex $edges 128] 916.0e6 $period_s]
+    list [llength $periods] [lmap p $periods {format %.1f [expr {abs([lindex $p 2] / 916.0e6 - 1) < 1e-9 ? 0 : ([lindex $p 2] / 916.0e6 - 1) * 1e6}]}]
+} -result {7 {1000.0 1000.0 1000.0 0.0 0.0 0.0 0.0}}
+
+test lock-22 {fewer than two periods after the time fails} -body {
+    set edges [stepped_edges {} 2 1]
+    lock::period_frequencies $edges [lindex $edges 64] 916.0e6 $period_s
+} -returnCodes error -match glob -result {*fewer than two reference periods*}
+
+test lock-23 {excursion keeps its sign, the larger of unequal deviations in both orders} -body {
+    set up [lock::period_frequencies [stepped_edges {-500.0 2 800.0 2}] 0 916.0e6 $period_s]
+    set down [lock::period_frequencies [stepped_edges {500.0 2 -800.0 2}] 0 916.0e6 $period_s]
+    list [format %.4f [expr {[lindex [lock::excursion $up 916.0e6] 0] / 1e6}]] \
+        [format %.4f [expr {[lindex [lock::excursion $down 916.0e6] 0] / 1e6}]]
+} -result {0.7328 -0.7328}
+
+test lock-24 {recovery to 200 and to 20 ppm from the step} -body {
+    set edges [stepped_edges {2000.0 3 150.0 4 15.0 5}]
+    set step [lindex $edges [expr {20 * 32}]]
+    set periods [lock::period_frequencies $edges $step 916.0e6 $period_s]
+    # three periods at 2000 ppm, then four at 150 ppm
+    list [format %.3f [expr {[lock::recovery $periods 916.0e6 200.0 $step] * 1e9}]] \
+        [format %.3f [expr {[lock::recovery $periods 916.0e6 20.0 $step] * 1e9}]] \
+        [lock::recovery $periods 916.0e6 2500.0 $step] \
+        [format %.3f [expr {(96 / (916.0e6 * 1.002)) * 1e9}]] \
+        [format %.3f [expr {(96 / (916.0e6 * 1.002) + 128 / (916.0e6 * 1.00015)) * 1e9}]]
+} -result {104.594 244.311 0.0 104.594 244.311}
+
+test lock-25 {a run that ends outside the tolerance has no recovery} -body {
+    set edges [stepped_edges {300.0 5} 20 0]
+    set step [lindex $edges [expr {20 * 32}]]
+    lock::recovery [lock::period_frequencies $edges $step 916.0e6 $period_s] 916.0e6 200.0 $step
+} -result {}
+
+# samples of a level with a component at f, its eighth harmonic and the given
+# amplitudes, on a grid whose step alternates between 20 and 35 ps
+proc rippled {level amplitude harmonic f stop} {
+    set times {}
+    set values {}
+    set t 0.0
+    set k 0
+    while {$t <= $stop} {
+        lappend times $t
+        lappend values [expr {$level + $amplitude * sin(2 * acos(-1) * $f * $t + 0.7) \
+            + $harmonic * cos(2 * acos(-1) * 8 * $f * $t)}]
+        set t [expr {$t + ([incr k] % 2 ? 20e-12 : 35e-12)}]
+    }
+    return [list $times $values]
+}
+
+test lock-26 {amplitude of the reference component on a non-uniform grid, beside a harmonic} -body {
+    lassign [rippled 1.2 2e-3 5e-3 28.625e6 0.6e-6] times values
+    format %.4f [expr {[lock::tone_amplitude $times $values 28.625e6 [expr {2 * $period_s}] [expr {16 * $period_s}]] * 1e3}]
+} -result 2.0000
+
+test lock-27 {a window that the samples do not cover fails} -body {
+    lassign [rippled 1.2 2e-3 0 28.625e6 0.2e-6] times values
+    lock::tone_amplitude $times $values 28.625e6 0.1e-6 0.5e-6
+} -returnCodes error -match glob -result {*do not cover*}
+
+test lock-28 {deviation from a level after a time keeps its sign, in both orders} -body {
+    set times {0 1 2 3 4 5}
+    list [format %.3f [lock::deviation $times {1.0 1.5 0.99 1.004 0.992 0.995} 1.0 2]] \
+        [format %.3f [lock::deviation $times {1.0 0.5 1.01 0.996 1.008 1.005} 1.0 2]]
+} -result {-0.010 0.010}
+
+test lock-29 {no sample after the time fails} -body {
+    lock::deviation {0 1 2} {1 1 1} 1.0 3
+} -returnCodes error -match glob -result {*no sample after*}
+
+test lock-30 {impedance peak and its value at a frequency on a log axis} -body {
+    lassign [lock::impedance_figures {1e6 1e7 1e8 1e9} {0.1 1.0 9.0 3.0} 3.16227766e7] f peak at
+    list $f $peak [format %.3f $at]
+} -result {1e8 9.0 5.000}
+
+test lock-31 {an impedance curve short of the frequency fails} -body {
+    lock::impedance_figures {1e6 1e7} {0.1 1.0} 2e7
+} -returnCodes error -match glob -result {*does not reach*}
+
+test lock-32 {the supply network: a source stepping down 20 mV at 2 us, the wire, the decoupling} -body {
+    set text [lock::supply_network]
+    list [regexp -line -inline {^vsupply .*$} $text] [regexp -line -inline {^lbond .*$} $text] \
+        [regexp -all -line {^x.* cap_cmim } $text] [regexp -all -line {^x.* rsil } $text]
+} -result {{{vsupply vdd_source 0 pwl(0 {vdd} 2e-06 {vdd} 2.001e-06 {vdd-0.02})}} {{lbond vdd_source vdd_bond 1n}} 2 1}
+
 cleanupTests
