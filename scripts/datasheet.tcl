@@ -518,9 +518,7 @@ proc datasheet::standby {spec corners} {
     return $currents
 }
 
-# the supply ripple at the reference frequency that keeps the reference spur
-# under -50 dBc, from the pushing that the tune bench printed at each corner,
-# as the lines of its section; the worst corner allows the least ripple
+# supply ripple section from the tune bench's pushing at each corner
 proc datasheet::supply_ripple {spec corners run_label} {
     set lines [list {Corner {Lock point vtune (V)} {Pushing (MHz/V)} {Ripple for -50 dBc (mV)}}]
     set worst {}

@@ -24,9 +24,7 @@ namespace eval lock {
         run {options "reltol=1e-3 klu method=trap" step 35p}
         reference {options "" step 15p}
     }
-    # the supply run (make lock-supply): the source steps by step_v at
-    # step_time, with edge for its ramp, and the run goes on to stop; the
-    # pin's figures are taken over span_periods reference periods
+    # supply run (make lock-supply)
     variable supply {
         stop 3.0e-6
         step_time 2.0e-6
@@ -247,8 +245,7 @@ proc lock::spur_dbc {times values carrier offset from to {step 20e-12}} {
     return [expr {10.0 * log10($spur / $carrier_power)}]
 }
 
-# frequency averaged over each reference period from the first crossing at
-# or after from, as {start end frequency}; a partial period at the end is left out
+# mean frequency of each reference period after a time, as {start end frequency}
 proc lock::period_frequencies {edges from target period} {
     set cycles [expr {int(round($target * $period))}]
     set first {}
@@ -273,8 +270,7 @@ proc lock::period_frequencies {edges from target period} {
     return $periods
 }
 
-# the period frequency farthest from the target, as its signed deviation in Hz
-# and the end of its period
+# period farthest from the target, as {deviation end}
 proc lock::excursion {periods target} {
     set worst {}
     foreach period $periods {
@@ -290,9 +286,8 @@ proc lock::excursion {periods target} {
     return $worst
 }
 
-# time from a moment to the end of the last period whose frequency lies
-# outside the tolerance, 0 if none does; empty if the last period does, since
-# the run then ends before the frequency is back
+# time from a moment until the frequency stays within the tolerance. It is 0
+# if the frequency never leaves it, and empty if the run ends outside it.
 proc lock::recovery {periods target tolerance_ppm from} {
     if {![llength $periods]} {
         error "lock: no reference period"
@@ -314,9 +309,8 @@ proc lock::recovery {periods target tolerance_ppm from} {
     return [expr {[lindex $periods $last_out 1] - $from}]
 }
 
-# amplitude of the component at frequency over a window, from the trapezoidal
-# Fourier integral on the samples' own grid; the window should hold whole
-# periods of every component
+# amplitude of one component by a trapezoidal Fourier integral on the
+# samples' own grid. The window must hold whole periods of every component.
 proc lock::tone_amplitude {times values frequency from to} {
     set w [expr {2.0 * acos(-1) * $frequency}]
     set re 0.0
@@ -344,7 +338,7 @@ proc lock::tone_amplitude {times values frequency from to} {
     return [expr {2.0 * hypot($re, $im) / $span}]
 }
 
-# the sample after a moment farthest from a level, as its signed distance
+# signed distance from a level of the farthest sample after a moment
 proc lock::deviation {times values level from} {
     set worst {}
     foreach t $times v $values {
@@ -375,14 +369,10 @@ proc lock::kick {seed sigma step until} {
     return $points
 }
 
-# The IP's vdd through a bond wire of 1 nH and 0.1 ohm (about 1 mm of 25 um
-# gold, its resistance raised by the skin effect at hundreds of MHz) from a
-# source that steps after lock; vss stays ideal. The IP's decoupling is 18.8 pF
-# of cap_cmim from vdd to vss, which holds the pin at the clock's edges, and
-# 78.9 pF, about four times as much, behind 4.4 ohm of rsil, about
-# 0.6 sqrt(L / 18.8 pF), which damps the wire's resonance with both. Without
-# the resistor the 98 pF would resonate with the wire near 510 MHz at a Q of
-# sqrt(L / C) / R, about 32, and ring for 2 L / R = 20 ns after every edge.
+# The bond wire is about 1 mm of 25 um gold, whose 0.1 ohm includes the skin
+# effect at a few hundred MHz. Of the 98 pF of decoupling, 79 pF sits behind
+# 4.4 ohm of rsil, about 0.6 sqrt(L / 19 pF), to damp the wire's resonance.
+# Undamped, the 98 pF would resonate near 510 MHz with a Q of about 32.
 proc lock::supply_network {} {
     variable supply
     set step_time [dict get $supply step_time]
@@ -398,9 +388,7 @@ xdamp_r vdd_damp 0 0 rsil w=10u l=5u} \
         [expr {$step_time + [dict get $supply edge]}] [dict get $supply step_v]]
 }
 
-# the pin's impedance to vss through the supply network alone, from an .ac
-# run with a unit current into the pin: the peak, its frequency, and the
-# impedance at the reference frequency
+# pin impedance of the supply network alone, from .ac with a unit current
 proc lock::supply_impedance {folder} {
     variable ref_hz
     set deck [file join $folder supply_ac.sp]
@@ -422,8 +410,7 @@ proc lock::supply_impedance {folder} {
     return [impedance_figures [wave::column $rows 0] [wave::column $rows 1] $ref_hz]
 }
 
-# peak of an impedance curve with its frequency, and its value at a
-# frequency, interpolated on a log frequency axis
+# peak frequency, peak and the value at one frequency, interpolated on a log axis
 proc lock::impedance_figures {frequencies impedances at} {
     set peak {}
     set value {}
@@ -558,8 +545,8 @@ proc lock::simulate {deck} {
     }
 }
 
-# figures of a finished run, and its waveforms for other measurements; the
-# lock time is read from the run up to until where that is given
+# figures of a finished run, and its waveforms for other measurements. The
+# lock time is read up to until, where that is given.
 proc lock::measure {folder {until {}}} {
     variable target_hz
     variable ref_hz
@@ -606,9 +593,7 @@ proc lock::measure {folder {until {}}} {
     return [list $figures $rows $edges]
 }
 
-# figures of the supply step in a finished supply run, the notes on what the
-# run did not reach, and a failure where the frequency is not back within the
-# first tolerance; the frequency is averaged over each reference period
+# figures of the supply step, with notes and failures
 proc lock::supply_figures {folder} {
     variable supply
     variable target_hz
