@@ -6,12 +6,11 @@ namespace eval tune {
     variable high_v 0.85
     variable cover_low 890.0
     variable cover_high 945.0
-    # the pushing runs: the whole supply this far above and below vdd, the
-    # vco settled from start for dwell
+    # pushing runs
     variable push_step 0.02
     variable push_start 80e-9
     variable push_dwell 30e-9
-    # the reference spur that a supply ripple at the reference frequency may make
+    # ripple for the reference spur
     variable ripple_offset_hz 28.625e6
     variable ripple_dbc -50.0
 }
@@ -137,9 +136,9 @@ proc tune::cover_margin {spans {low {}} {high {}}} {
     return $worst
 }
 
-# vtune (V) where a curve, linear between its points, rises through the target
-# (MHz); of several rising crossings, the one nearest the level near, where
-# the loop starts (vpre)
+# vtune where a curve, linear between its points, rises through the target.
+# Of several rising crossings the one nearest vpre is taken, because the loop
+# starts there.
 proc tune::lock_point {levels frequencies target near} {
     if {[llength $levels] != [llength $frequencies] || [llength $levels] < 2} {
         error "tune: a curve needs two or more points, each with a frequency"
@@ -166,8 +165,7 @@ proc tune::lock_point {levels frequencies target near} {
     return $best
 }
 
-# df/dvdd in MHz/V from the frequencies (MHz) with the supply step (V) above
-# and below vdd
+# df/dvdd in MHz/V from the frequencies at vdd + step and vdd - step
 proc tune::pushing {high low step} {
     if {$step <= 0} {
         error "tune: the supply step must be positive"
@@ -175,10 +173,9 @@ proc tune::pushing {high low step} {
     return [expr {($high - $low) / (2.0 * $step)}]
 }
 
-# amplitude (mV) of a sinusoidal supply ripple at offset (Hz) whose
-# narrow-band FM sideband, 20 log10(pushing A / (2 offset)) dBc, reaches dbc.
-# The loop's gain at the offset is taken as negligible, so the ripple pushes
-# the vco as if it ran free.
+# ripple amplitude (mV) at offset whose narrow-band FM sideband,
+# 20 log10(pushing A / (2 offset)), reaches dbc. The loop gain at the offset
+# is taken as negligible, so the vco is pushed as if it ran free.
 proc tune::ripple_mv {pushing_mhz_per_v {offset {}} {dbc {}}} {
     variable ripple_offset_hz
     variable ripple_dbc
@@ -199,9 +196,8 @@ proc tune::ripple_mv {pushing_mhz_per_v {offset {}} {dbc {}}} {
     return [expr {2.0 * $offset * pow(10.0, $dbc / 20.0) / (abs($pushing_mhz_per_v) * 1e6) * 1e3}]
 }
 
-# frequencies (Hz) of the loaded vco in a band with vtune held at level
-# through 1.4 kohm and the whole supply push_step above and below vdd, the
-# two decks run together
+# loaded vco frequencies with vtune held at level and the whole supply
+# push_step above and below vdd
 proc tune::push_run {band level} {
     variable push_step
     variable push_start
