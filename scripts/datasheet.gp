@@ -54,3 +54,17 @@ do for [i=1:words(pn_limits):2] {
     set label word(pn_limits, i + 1).' at 1 MHz' at 2.2e6, level left textcolor rgb "red"
 }
 plot data.'/phase_noise_tt.dat' using 1:2 with lines lw 1.5 title "Leeson estimate"
+
+set output doc.'/datasheet_locked_noise.png'
+set title "Phase noise at tt, VCO alone and locked (loop bench)"
+unset label
+unset arrow
+set xrange [1e4:1e7]
+set yrange [-170:*]
+set key right top
+terms = "VCO R2 R3 pump reference divider"
+colours = "#1f77b4 #ff7f0e #2ca02c #9467bd #8c564b #17becf"
+plot data.'/locked_noise_tt.dat' using 1:2 with lines lw 2 lc rgb "red" title "VCO alone", \
+     '' using 1:9 with lines lw 2.5 lc rgb "black" title "locked", \
+     for [column=3:8] '' using 1:column with lines lw 1 lc rgb word(colours, column - 2) \
+     title word(terms, column - 2)

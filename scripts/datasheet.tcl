@@ -5,10 +5,11 @@ source [file join [file dirname [file normalize [info script]]] phase_noise.tcl]
 
 namespace eval datasheet {
     namespace export load_configs read_values summary read_status read_pending source_of \
-        printed band_picks standby leeson_curve collect document
+        printed band_picks standby leeson_curve locked_noise locked_curve collect document
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable table_header {Row Limit Worst Unit Where Least Greatest Status}
     variable decades {4 5 6 7}
+    variable locked_terms {vco r2 r3 pump reference divider}
 
     # parameter names for the table; a row not listed here takes the first
     # clause of its about text
@@ -545,6 +546,79 @@ proc datasheet::leeson_curve {values celsius path} {
     return $points
 }
 
+# the locked carrier's figures at 1 MHz from the loop bench at each corner
+proc datasheet::locked_noise {spec corners} {
+    variable locked_terms
+    set figures {}
+    foreach corner $corners {
+        set path [file join $spec loop $corner command.log]
+        lassign [printed $path] values
+        set row [dict create vco_alone [figure $values pn_vco_1mhz_dbc $path]]
+        foreach term $locked_terms {
+            dict set row $term [figure $values pn_locked_${term}_1mhz_dbc $path]
+        }
+        dict set row locked [figure $values pn_locked_1mhz_dbc $path]
+        dict set figures $corner $row
+    }
+    return $figures
+}
+
+# the loop bench's locked_curve lines, which must give its own printed
+# figures at 1 MHz
+proc datasheet::locked_curve {path} {
+    variable locked_terms
+    set columns [list offset_hz vco_alone {*}$locked_terms locked]
+    if {![file exists $path]} {
+        error "datasheet: no such file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set rows {}
+    set header {}
+    foreach line $lines {
+        if {![regexp {^locked_curve:\s*(.*)$} [string trim $line] -> fields]} continue
+        set fields [regexp -all -inline {\S+} $fields]
+        if {$header eq ""} {
+            set header $fields
+            if {$header ne $columns} {
+                error "datasheet: $path: locked_curve columns are '$header', not '$columns'"
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "datasheet: $path: a locked_curve row of [llength $fields] fields"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                error "datasheet: $path: locked_curve value '$field' is not a number"
+            }
+        }
+        if {[llength $rows] && [lindex $fields 0] <= [lindex $rows end 0]} {
+            error "datasheet: $path: locked_curve offsets do not rise at [lindex $fields 0] Hz"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "datasheet: $path: fewer than two locked_curve rows"
+    }
+
+    lassign [printed $path] values
+    set at [lsearch -exact -real -index 0 -inline $rows 1e6]
+    if {$at eq ""} {
+        error "datasheet: $path: no locked_curve row at 1 MHz"
+    }
+    foreach column [lrange $columns 1 end] level [lrange $at 1 end] {
+        set name [expr {$column eq "vco_alone" ? "pn_vco_1mhz_dbc" :
+            $column eq "locked" ? "pn_locked_1mhz_dbc" : "pn_locked_${column}_1mhz_dbc"}]
+        set printed [figure $values $name $path]
+        if {abs($level - $printed) > 0.01} {
+            error "datasheet: $path: locked_curve gives $level dBc/Hz for $column at 1 MHz, not the printed $printed"
+        }
+    }
+    return $rows
+}
+
 # the run
 
 proc datasheet::identity {run} {
@@ -622,6 +696,8 @@ proc datasheet::collect {run commit} {
     lassign [printed $path] values notes
     dict set data phase_noise [dict create values $values notes $notes \
         curve [leeson_curve $values [dict get $config corners tt temp] $path]]
+    dict set data locked_noise [dict create figures [locked_noise $spec $corners] \
+        curve [locked_curve [file join $spec loop tt command.log]]]
     dict set data ports [subckt_ports [file join $run cells hulver_pll.spice] hulver_pll]
     return $data
 }
@@ -648,7 +724,7 @@ proc datasheet::plots {data folder doc} {
     set corners [dict keys [dict get $data picks]]
     file delete -force $folder
     file mkdir $folder
-    foreach name {tune lock phase_noise} {
+    foreach name {tune lock phase_noise locked_noise} {
         file delete [file join $doc datasheet_$name.png]
     }
     set tclsh [info nameofexecutable]
@@ -665,6 +741,7 @@ proc datasheet::plots {data folder doc} {
         puts $handle [format "%.6g %.3f" {*}$point]
     }
     close $handle
+    locked_noise_data $data [file join $folder locked_noise_tt.dat]
 
     set rows [dict get $data configs [dict get $data main] config rows]
     set limits {}
@@ -679,12 +756,22 @@ proc datasheet::plots {data folder doc} {
     if {[catch {exec -ignorestderr gnuplot -e [join $settings {; }] [file join $root scripts datasheet.gp]} message]} {
         error "datasheet: gnuplot failed: $message"
     }
-    foreach name {tune lock phase_noise} {
+    foreach name {tune lock phase_noise locked_noise} {
         set png [file join $doc datasheet_$name.png]
         if {![file exists $png] || [file size $png] == 0} {
             error "datasheet: gnuplot wrote no $png"
         }
     }
+}
+
+proc datasheet::locked_noise_data {data path} {
+    variable locked_terms
+    set handle [open $path w]
+    puts $handle "# offset_hz vco_alone [join $locked_terms] locked"
+    foreach row [dict get $data locked_noise curve] {
+        puts $handle [join $row]
+    }
+    close $handle
 }
 
 # the document
@@ -812,6 +899,37 @@ proc datasheet::heading {text mark} {
 proc datasheet::figure_block {image caption} {
     set lines [lmap line [split [crossings::wrap $caption] \n] {string cat "   " $line}]
     return [list ".. figure:: $image" "   :width: 90%" "" {*}$lines ""]
+}
+
+proc datasheet::locked_noise_section {data run_label} {
+    variable locked_terms
+    set figures [dict get $data locked_noise figures]
+    set text [heading "Phase noise of the locked carrier" -]
+    lappend text [paragraph "Within the loop bandwidth (about 1.7 MHz) the carrier's phase noise is\
+        set by the loop. The loop bench sums it at each corner as a linear noise model with the\
+        loop's own measured elements (Icp, Kvco, C1, R2, C2, R3 and C3, N = 32 and the sampling\
+        delay of half a reference period). The VCO's own noise is the phase_noise bench's Leeson\
+        estimate with its tail current term and is shaped by 1 / (1 + G). R2's and R3's thermal\
+        noise reaches vtune through the filter. The pump's current noise is taken from .noise with\
+        up and dn both on and weighted by the fraction of each period that the reset pulse keeps\
+        both on. The reference is an assumed crystal oscillator, and the divider's noise is an\
+        estimate of its edge jitter. Both are multiplied by N squared in band. The pump's and the\
+        divider's noise come from .noise of clocked circuits, so they are estimates. No row judges\
+        these figures."] ""
+    set header {Corner {VCO alone} {VCO} {R2} {R3} {Pump} {Reference} {Divider} {Locked}}
+    set lines [list $header]
+    dict for {corner row} $figures {
+        set line [list $corner [format %.1f [dict get $row vco_alone]]]
+        foreach term [list {*}$locked_terms locked] {
+            lappend line [format %.1f [dict get $row $term]]
+        }
+        lappend lines $line
+    }
+    lappend text [crossings::rst_table "Phase noise at 1 MHz offset in dBc/Hz, loop bench, $run_label" \
+        "18 10 8 8 8 8 10 9 9" $lines] ""
+    lappend text {*}[figure_block datasheet_locked_noise.png "Phase noise at tt against offset (loop\
+        bench, $run_label): the VCO alone, the locked carrier, and each contribution to it."]
+    return $text
 }
 
 proc datasheet::document {data} {
@@ -1001,6 +1119,7 @@ proc datasheet::document {data} {
         the bench's own figure at 1 MHz."]
     lappend text {*}[figure_block vco_core_layout.png "Layout of vco_core, 163.4 by 78.0 um. The\
         picture is not made from the run: make plots draws it from the GDS that make layout writes."]
+    lappend text {*}[locked_noise_section $data $run_label]
 
     # limits of what the figures show
     lappend text {*}[heading "What is not verified" -]
@@ -1012,8 +1131,8 @@ proc datasheet::document {data} {
     lappend text [paragraph "The phase noise is a Leeson estimate, because ngspice has no periodic\
         noise analysis. Its noise factor comes from .noise at the oscillator's dc operating\
         point, while the pair switches, so the noise of this clocked circuit is an estimate. For\
-        the same reason no figure gives the noise of the prescaler, the counter, the pfd or the\
-        pump, or the phase noise of the locked output."] ""
+        the same reason the noise of the pump and of the divider in the locked carrier's phase\
+        noise is an estimate, and the pfd's own noise is left out."] ""
     lappend text [paragraph "signoff's reports of the run note these points:"] ""
     dict for {name entry} [dict get $data configs] {
         foreach note [report_notes [dict get $entry report] [dict get $entry config]] {

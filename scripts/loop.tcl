@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] vco.tcl]
+source [file join [file dirname [file normalize [info script]]] carrier_noise.tcl]
 
 namespace eval loop {
     namespace export impedance frequencies open_loop margin kvco figures elements
@@ -292,26 +293,36 @@ proc loop::elements {log} {
 proc loop::run {} {
     variable plan_icp
     variable plan_kvco
+    variable ref_hz
     set vdd [vco::setting SIGNOFF_VDD]
     set vpre [expr {round(($vdd - 0.6) * 1000) / 1000.0}]
     set levels [list [expr {$vpre - 0.05}] [expr {$vpre + 0.05}]]
 
     # band picked at the bias's own vpre, as the lock bench picks it
-    lassign [vco::search loop_pick] band points
+    set search [vco::search loop_pick]
+    lassign $search band points
     set f_vpre [dict get $points $band frequency]
 
-    # vco gain about vpre in that band, pump current and filter elements
+    # vco gain about vpre in that band, pump current and filter elements;
+    # the pump's noise, the pfd's reset pulse and the divider's edge
     set decks {}
-    foreach name {vco pump filter} {
+    foreach name {vco pump filter carrier} {
         set folder [file join [vco::setting SIGNOFF_DIR] loop_$name]
         file mkdir $folder
         file delete -force {*}[glob -nocomplain -directory $folder *]
         lappend decks [file join $folder run.sp]
     }
-    lassign $decks gain pump filter
+    set noise [file dirname [lindex $decks end]]
+    set decks [lreplace $decks end end {*}[lmap name {pump_noise pfd_reset divider_edge} {
+        file join $noise $name.sp
+    }]]
+    lassign $decks gain pump filter pump_noise pfd_reset divider_edge
     set stop [vco::deck $gain $band $levels]
     pump_deck $pump $vpre
     element_deck $filter $band $vpre
+    carrier::pump_deck $pump_noise $vpre
+    carrier::reset_deck $pfd_reset
+    carrier::edge_deck $divider_edge $f_vpre [dict get $points $band amplitude]
     vco::run_decks $decks
 
     set rows [wave::read_table [file join [file dirname $gain] tank.txt] {vd vtune}]
@@ -332,6 +343,19 @@ proc loop::run {} {
     set elements [elements [file join [file dirname $filter] run.log]]
     lassign [margin [impedance $elements [frequencies 1e4 1e8 50]] $icp $kvco] fc phase_margin
 
+    # the vco's own noise in the band picked above, and the divider's noise
+    # at the edge's common mode
+    set terms [phase_noise::measure loop_pick $search]
+    set edge [carrier::edge $noise]
+    set deck [file join $noise divider_noise.sp]
+    carrier::edge_noise_deck $deck [dict get $edge common]
+    vco::run_decks [list $deck]
+    set inputs [dict merge [carrier::pump_and_reset $noise] [dict create elements $elements \
+        icp $icp kvco $kvco kelvin [dict get $terms kelvin] vco $terms \
+        timing_spectrum [carrier::timing $noise [dict get $edge slew]]]]
+    set curve [carrier::spectrum $inputs [frequencies {*}$carrier::curve]]
+    set at_1mhz [lrange [lindex [carrier::spectrum $inputs {1e6}] 0] 1 end]
+
     puts "band_pick = $band"
     puts [format "f_vpre_mhz = %.3f" [expr {$f_vpre / 1e6}]]
     puts [format "kvco_mhz_per_v = %.3f" [expr {$kvco / 1e6}]]
@@ -344,6 +368,26 @@ proc loop::run {} {
     }
     puts [format "fc_mhz = %.4f" [expr {$fc / 1e6}]]
     puts [format "phase_margin_deg = %.2f" $phase_margin]
+
+    puts "note: pn_locked_1mhz_dbc is a linear sum of the vco, R2, R3, the pump while up and dn are both on, the reference and the divider through the loop's equations, and the pump's and the divider's noise are estimates from .noise, because ngspice has no periodic noise analysis"
+    puts [format "note: the reference is taken as a crystal oscillator with a floor of %.1f dBc/Hz and a 1/f corner at %g kHz, and the prescaler's last latch and the counter's flip-flop as %g fs rms of white jitter on fb" \
+        $carrier::reference_floor [expr {$carrier::reference_corner / 1e3}] [expr {$carrier::logic_jitter * 1e15}]]
+    puts [format "reset_ps = %.1f" [expr {[dict get $inputs reset] * 1e12}]]
+    puts [format "pump_duty_pct = %.3f" [expr {[dict get $inputs duty] * 100.0}]]
+    puts [format "pump_noise_1mhz_pa = %.2f" [expr {sqrt([phase_noise::interpolate [dict get $inputs pump_spectrum] 1e6]) * 1e12}]]
+    puts [format "edge_common_v = %.4f" [dict get $edge common]]
+    puts [format "edge_slew_v_per_ns = %.3f" [expr {[dict get $edge slew] * 1e-9}]]
+    set folded [carrier::folded [dict get $inputs timing_spectrum] $ref_hz]
+    puts [format "edge_jitter_fs = %.1f" [expr {sqrt($folded * $ref_hz / 2.0) * 1e15}]]
+    puts [format "pn_vco_1mhz_dbc = %.2f" [lindex $at_1mhz 0]]
+    foreach name {vco r2 r3 pump reference divider} level [lrange $at_1mhz 1 end-1] {
+        puts [format "pn_locked_%s_1mhz_dbc = %.2f" $name $level]
+    }
+    puts [format "pn_locked_1mhz_dbc = %.2f" [lindex $at_1mhz end]]
+    puts "locked_curve: offset_hz vco_alone vco r2 r3 pump reference divider locked"
+    foreach row $curve {
+        puts "locked_curve: [format %.5g [lindex $row 0]] [join [lmap level [lrange $row 1 end] {format %.2f $level}]]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -397,8 +397,10 @@ proc phase_noise::sensitivity_decks {folder band vpre ivco} {
 }
 
 # the vco's noise terms in the picked band at the bias's own vpre: Leeson's
-# factors, df/dI of the tail and the tail current's noise density
-proc phase_noise::measure {{label pick}} {
+# factors, df/dI of the tail and the tail current's noise density. A bench
+# that has run vco::search already passes its result, so that the search is
+# not run twice.
+proc phase_noise::measure {{label pick} {search {}}} {
     variable offset_hz
     variable window
     set handle [open [vco::setting SIGNOFF_NETLIST] r]
@@ -407,7 +409,10 @@ proc phase_noise::measure {{label pick}} {
     set devices [noise_keys $found]
     set kelvin [expr {[vco::setting SIGNOFF_TEMP 27] + 273.15}]
 
-    lassign [vco::search $label] band points
+    if {$search eq ""} {
+        set search [vco::search $label]
+    }
+    lassign $search band points
     set carrier [dict get $points $band frequency]
     set amplitude [dict get $points $band amplitude]
     set vpre [format %.4g [dict get $points $band vtune]]

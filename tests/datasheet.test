@@ -34,7 +34,8 @@ proc make_run {name {replacements {}}} {
     foreach corner {tt slow fast} {
         lappend files build/signoff/hulver/spec/lock/$corner/command.log datasheet_lock.txt \
             build/signoff/hulver/spec/tune/$corner/command.log datasheet_tune.txt \
-            build/signoff/hulver/spec/standby/$corner/run.log datasheet_standby.txt
+            build/signoff/hulver/spec/standby/$corner/run.log datasheet_standby.txt \
+            build/signoff/hulver/spec/loop/$corner/command.log datasheet_loop.txt
     }
     foreach {path source} [dict merge $files $replacements] {
         if {$source eq ""} continue
@@ -316,7 +317,49 @@ test datasheet-46 {a folder that is no git clone fails} -body {
     datasheet::identity [file join [temporaryDirectory] datasheet_none]
 } -returnCodes error -match glob -result {*no such run*}
 
-foreach folder {datasheet_run datasheet_short datasheet_ports datasheet_broken datasheet_no_noise picks} {
+# the locked carrier
+
+test datasheet-47 {the locked carrier's figures at 1 MHz at each corner} -body {
+    set figures [datasheet::locked_noise [file join $run build signoff hulver spec] {tt fast}]
+    list [dict keys $figures] [dict get $figures fast]
+} -result {{tt fast} {vco_alone -127.56 vco -131.06 r2 -124.23 r3 -129.11 pump -116.76 reference -118.04 divider -121.13 locked -112.98}}
+
+test datasheet-48 {the locked curve from 10 kHz to 10 MHz, its 1 MHz row the printed figures} -body {
+    set curve [datasheet::locked_curve [file join $cases datasheet_loop.txt]]
+    list [llength $curve] [lindex $curve 0 0] [lindex $curve end 0] [lindex $curve 20]
+} -result {31 10000 1e+07 {1e+06 -127.56 -131.06 -124.23 -129.11 -116.76 -118.04 -121.13 -112.98}}
+
+test datasheet-49 {a curve that does not give the printed figure fails} -body {
+    set text [string map {{locked_curve: 1e+06 -127.56 -131.06 -124.23} {locked_curve: 1e+06 -127.56 -131.06 -121.23}} \
+        [viewFile datasheet_loop.txt $cases]]
+    datasheet::locked_curve [makeFile $text datasheet_loop_other.txt]
+} -returnCodes error -match glob -result {*gives -121.23 dBc/Hz for r2 at 1 MHz, not the printed -124.23}
+
+test datasheet-50 {a log without the pump's term fails} -body {
+    set text [string map {{pn_locked_pump_1mhz_dbc = -116.76} {}} [viewFile datasheet_loop.txt $cases]]
+    file mkdir [file join [temporaryDirectory] locked loop tt]
+    makeFile $text command.log [file join [temporaryDirectory] locked loop tt]
+    datasheet::locked_noise [file join [temporaryDirectory] locked] tt
+} -returnCodes error -match glob -result {*command.log: no pn_locked_pump_1mhz_dbc}
+
+test datasheet-51 {a garbled or short curve fails} -body {
+    set garbled [string map {{locked_curve: 1e+07 -147.64} {locked_curve: 1e+07 -147.6x}} [viewFile datasheet_loop.txt $cases]]
+    set lines [lsearch -all -inline -not [split [viewFile datasheet_loop.txt $cases] \n] {locked_curve: [0-9]*}]
+    list [catch {datasheet::locked_curve [makeFile $garbled datasheet_loop_garbled.txt]} one] $one \
+        [catch {datasheet::locked_curve [makeFile [join $lines \n] datasheet_loop_short.txt]} two] $two
+} -result [list 1 "datasheet: [file join [temporaryDirectory] datasheet_loop_garbled.txt]: locked_curve value '-147.6x' is not a number" \
+    1 "datasheet: [file join [temporaryDirectory] datasheet_loop_short.txt]: fewer than two locked_curve rows"]
+
+test datasheet-52 {the document has the locked carrier's table and plot} -body {
+    set text [datasheet::document [datasheet::collect $run abc1234]]
+    set start [string first "Phase noise at 1 MHz offset in dBc/Hz" $text]
+    set table [string range $text $start [expr {[string first ".. figure::" $text $start] - 1}]]
+    list [regexp -all -inline -line {^   \* - (tt|slow|fast)$} $table] \
+        [string match "*- -112.98*" $table] [string match "*- -113.0*" $table] \
+        [string match "*datasheet_locked_noise.png*" $text]
+} -result {{{   * - tt} tt {   * - slow} slow {   * - fast} fast} 0 1 1}
+
+foreach folder {datasheet_run datasheet_short datasheet_ports datasheet_broken datasheet_no_noise picks locked} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests
