@@ -7,8 +7,10 @@ namespace eval carrier {
     variable reference_floor -150.0
     variable reference_corner 10e3
     # prescaler's last latch and the counter's output flip-flop together, white
-    # jitter of the fb edge (s rms)
-    variable logic_jitter 100e-15
+    # jitter of the fb edge (s rms): sqrt(2kT/C) over the prescaler output's
+    # slew is about 170 fs for 30 fF a side at 3.1 V/ns, and the flip-flop's
+    # CMOS node about 10 fs
+    variable logic_jitter 200e-15
     # pair output of cml2cmos, whose edge sets clk's
     variable edge_node xconv.net3
     variable edge_window {6e-9 11e-9}

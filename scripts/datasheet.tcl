@@ -552,7 +552,10 @@ proc datasheet::locked_noise {spec corners} {
     set figures {}
     foreach corner $corners {
         set path [file join $spec loop $corner command.log]
-        lassign [printed $path] values
+        lassign [printed $path] values notes
+        if {$corner eq "tt"} {
+            set tt_notes $notes
+        }
         set row [dict create vco_alone [figure $values pn_vco_1mhz_dbc $path]]
         foreach term $locked_terms {
             dict set row $term [figure $values pn_locked_${term}_1mhz_dbc $path]
@@ -560,7 +563,10 @@ proc datasheet::locked_noise {spec corners} {
         dict set row locked [figure $values pn_locked_1mhz_dbc $path]
         dict set figures $corner $row
     }
-    return $figures
+    if {![info exists tt_notes]} {
+        error "datasheet: no loop bench log at tt"
+    }
+    return [list $figures $tt_notes]
 }
 
 # the loop bench's locked_curve lines, which must give its own printed
@@ -696,7 +702,8 @@ proc datasheet::collect {run commit} {
     lassign [printed $path] values notes
     dict set data phase_noise [dict create values $values notes $notes \
         curve [leeson_curve $values [dict get $config corners tt temp] $path]]
-    dict set data locked_noise [dict create figures [locked_noise $spec $corners] \
+    lassign [locked_noise $spec $corners] figures notes
+    dict set data locked_noise [dict create figures $figures notes $notes \
         curve [locked_curve [file join $spec loop tt command.log]]]
     dict set data ports [subckt_ports [file join $run cells hulver_pll.spice] hulver_pll]
     return $data
@@ -905,17 +912,17 @@ proc datasheet::locked_noise_section {data run_label} {
     variable locked_terms
     set figures [dict get $data locked_noise figures]
     set text [heading "Phase noise of the locked carrier" -]
-    lappend text [paragraph "Within the loop bandwidth (about 1.7 MHz) the carrier's phase noise is\
-        set by the loop. The loop bench sums it at each corner as a linear noise model with the\
-        loop's own measured elements (Icp, Kvco, C1, R2, C2, R3 and C3, N = 32 and the sampling\
-        delay of half a reference period). The VCO's own noise is the phase_noise bench's Leeson\
-        estimate with its tail current term and is shaped by 1 / (1 + G). R2's and R3's thermal\
-        noise reaches vtune through the filter. The pump's current noise is taken from .noise with\
-        up and dn both on and weighted by the fraction of each period that the reset pulse keeps\
-        both on. The reference is an assumed crystal oscillator, and the divider's noise is an\
-        estimate of its edge jitter. Both are multiplied by N squared in band. The pump's and the\
-        divider's noise come from .noise of clocked circuits, so they are estimates. No row judges\
-        these figures."] ""
+    lappend text [paragraph "Within the loop bandwidth the carrier's phase noise is set by the loop.\
+        The loop bench sums it at each corner through the loop's linear equations with the elements\
+        that it measures (Icp, Kvco, C1, R2, C2, R3 and C3, N = 32 and the sampling delay of half a\
+        reference period). The terms are the VCO's own noise (the phase_noise bench's estimate),\
+        R2's and R3's thermal noise, the pump's current noise while up and dn are both on, the\
+        reference and the divider. No row judges these figures. The loop bench's log states its\
+        estimates and assumptions:"] ""
+    foreach note [dict get $data locked_noise notes] {
+        lappend text [crossings::wrap "- [crossings::rst_escape $note]" "  "]
+    }
+    lappend text ""
     set header {Corner {VCO alone} {VCO} {R2} {R3} {Pump} {Reference} {Divider} {Locked}}
     set lines [list $header]
     dict for {corner row} $figures {

@@ -320,9 +320,9 @@ test datasheet-46 {a folder that is no git clone fails} -body {
 # the locked carrier
 
 test datasheet-47 {the locked carrier's figures at 1 MHz at each corner} -body {
-    set figures [datasheet::locked_noise [file join $run build signoff hulver spec] {tt fast}]
-    list [dict keys $figures] [dict get $figures fast]
-} -result {{tt fast} {vco_alone -127.56 vco -131.06 r2 -124.23 r3 -129.11 pump -116.76 reference -118.04 divider -121.13 locked -112.98}}
+    lassign [datasheet::locked_noise [file join $run build signoff hulver spec] {tt fast}] figures notes
+    list [dict keys $figures] [dict get $figures fast] [llength $notes]
+} -result {{tt fast} {vco_alone -127.56 vco -131.06 r2 -124.23 r3 -129.11 pump -116.76 reference -118.04 divider -121.13 locked -112.98} 2}
 
 test datasheet-48 {the locked curve from 10 kHz to 10 MHz, its 1 MHz row the printed figures} -body {
     set curve [datasheet::locked_curve [file join $cases datasheet_loop.txt]]
