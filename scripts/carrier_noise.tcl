@@ -3,13 +3,13 @@ source [file join [file dirname [file normalize [info script]]] phase_noise.tcl]
 namespace eval carrier {
     namespace export open_loop rejection tracking resistor_transfer thermal ssb vco_term \
         reference_term pump_term resistor_term reference_level folded edge_level jitter_level spectrum
-    # crystal reference at 28.625 MHz: floor and 1/f corner of its phase noise
+    # assumed crystal reference, dBc/Hz floor and 1/f corner
     variable reference_floor -150.0
     variable reference_corner 10e3
-    # prescaler's last latch and the counter's output flip-flop together, white
-    # jitter of the fb edge (s rms): sqrt(2kT/C) over the prescaler output's
-    # slew is about 170 fs for 30 fF a side at 3.1 V/ns, and the flip-flop's
-    # CMOS node about 10 fs
+    # stated white jitter of fb for the prescaler's last latch and the
+    # counter's flip-flop together. sqrt(2kT/C) over the prescaler output's
+    # slew gives about 170 fs for 30 fF a side at 3.1 V/ns, and a CMOS node
+    # of the flip-flop about 10 fs.
     variable logic_jitter 200e-15
     # pair output of cml2cmos, whose edge sets clk's
     variable edge_node xconv.net3

@@ -305,17 +305,15 @@ proc loop::run {} {
 
     # vco gain about vpre in that band, pump current and filter elements;
     # the pump's noise, the pfd's reset pulse and the divider's edge
-    set decks {}
+    set work [vco::setting SIGNOFF_DIR]
     foreach name {vco pump filter carrier} {
-        set folder [file join [vco::setting SIGNOFF_DIR] loop_$name]
+        set folder [file join $work loop_$name]
         file mkdir $folder
         file delete -force {*}[glob -nocomplain -directory $folder *]
-        lappend decks [file join $folder run.sp]
     }
-    set noise [file dirname [lindex $decks end]]
-    set decks [lreplace $decks end end {*}[lmap name {pump_noise pfd_reset divider_edge} {
-        file join $noise $name.sp
-    }]]
+    set noise [file join $work loop_carrier]
+    set decks [concat [lmap name {vco pump filter} {file join $work loop_$name run.sp}] \
+        [lmap name {pump_noise pfd_reset divider_edge} {file join $noise $name.sp}]]
     lassign $decks gain pump filter pump_noise pfd_reset divider_edge
     set stop [vco::deck $gain $band $levels]
     pump_deck $pump $vpre

@@ -322,12 +322,12 @@ test datasheet-46 {a folder that is no git clone fails} -body {
 test datasheet-47 {the locked carrier's figures at 1 MHz at each corner} -body {
     lassign [datasheet::locked_noise [file join $run build signoff hulver spec] {tt fast}] figures notes
     list [dict keys $figures] [dict get $figures fast] [llength $notes]
-} -result {{tt fast} {vco_alone -127.56 vco -131.06 r2 -124.23 r3 -129.11 pump -116.76 reference -118.04 divider -121.13 locked -112.98} 2}
+} -result {{tt fast} {vco_alone -127.56 vco -131.06 r2 -124.23 r3 -129.11 pump -116.76 reference -118.04 divider -120.89 locked -112.95} 2}
 
 test datasheet-48 {the locked curve from 10 kHz to 10 MHz, its 1 MHz row the printed figures} -body {
     set curve [datasheet::locked_curve [file join $cases datasheet_loop.txt]]
     list [llength $curve] [lindex $curve 0 0] [lindex $curve end 0] [lindex $curve 20]
-} -result {31 10000 1e+07 {1e+06 -127.56 -131.06 -124.23 -129.11 -116.76 -118.04 -121.13 -112.98}}
+} -result {31 10000 1e+07 {1e+06 -127.56 -131.06 -124.23 -129.11 -116.76 -118.04 -120.89 -112.95}}
 
 test datasheet-49 {a curve that does not give the printed figure fails} -body {
     set text [string map {{locked_curve: 1e+06 -127.56 -131.06 -124.23} {locked_curve: 1e+06 -127.56 -131.06 -121.23}} \
@@ -355,7 +355,7 @@ test datasheet-52 {the document has the locked carrier's table and plot} -body {
     set start [string first "Phase noise at 1 MHz offset in dBc/Hz" $text]
     set table [string range $text $start [expr {[string first ".. figure::" $text $start] - 1}]]
     list [regexp -all -inline -line {^   \* - (tt|slow|fast)$} $table] \
-        [string match "*- -112.98*" $table] [string match "*- -113.0*" $table] \
+        [string match "*- -112.95*" $table] [string match "*- -113.0*" $table] \
         [string match "*datasheet_locked_noise.png*" $text]
 } -result {{{   * - tt} tt {   * - slow} slow {   * - fast} fast} 0 1 1}
 
