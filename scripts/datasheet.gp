@@ -37,7 +37,7 @@ plot data.'/lock_tt_vtune.dat' using 1:2 with lines title "vcp", \
 unset multiplot
 
 set output doc.'/datasheet_phase_noise.png'
-set title "VCO phase noise at tt, Leeson estimate (extracted core, phase_noise bench)"
+set title "VCO phase noise at tt, Leeson estimate and the bench figure (extracted core, phase_noise bench)"
 set logscale x
 set format x "%.0s%c"
 set xlabel "offset (Hz)"

@@ -566,18 +566,24 @@ proc datasheet::supply_ripple {spec corners run_label} {
 }
 
 # the Leeson curve from what the phase_noise bench printed, which must give
-# its own printed figure at 1 MHz
+# its own printed Leeson figure at 1 MHz, and that figure power summed with
+# the tail term its printed total
 proc datasheet::leeson_curve {values celsius path} {
     variable decades
-    foreach name {f0_mhz amplitude_v rp_ohm q_loaded noise_factor pn_1mhz_dbc} {
+    foreach name {f0_mhz amplitude_v rp_ohm q_loaded noise_factor pn_leeson_1mhz_dbc pn_tail_1mhz_dbc pn_1mhz_dbc} {
         set $name [figure $values $name $path]
     }
     set kelvin [expr {$celsius + 273.15}]
     set carrier [expr {$f0_mhz * 1e6}]
     set power [expr {$amplitude_v * $amplitude_v / (2.0 * $rp_ohm)}]
     set check [phase_noise::leeson $noise_factor $kelvin $power $carrier $q_loaded 1e6]
-    if {abs($check - $pn_1mhz_dbc) > 0.05} {
+    if {abs($check - $pn_leeson_1mhz_dbc) > 0.05} {
         error "datasheet: $path: the printed figures give [format %.2f $check] dBc/Hz at 1 MHz,\
+            not the printed $pn_leeson_1mhz_dbc"
+    }
+    set total [phase_noise::power_sum [list $pn_leeson_1mhz_dbc $pn_tail_1mhz_dbc]]
+    if {abs($total - $pn_1mhz_dbc) > 0.05} {
+        error "datasheet: $path: the printed terms sum to [format %.2f $total] dBc/Hz at 1 MHz,\
             not the printed $pn_1mhz_dbc"
     }
     set points {}
@@ -1171,7 +1177,11 @@ proc datasheet::document {data} {
         from an .ac sweep, and the carrier's amplitude of [number [dict get $pn amplitude_v]] V at\
         [number [dict get $pn f0_mhz]] MHz from the transient. The formula has no flicker term, so\
         the curve leaves out the 1/f^3 region and reads low close to the carrier. The marker is\
-        the bench's own figure at 1 MHz."]
+        the bench's own figure at 1 MHz, which adds the tail current's term\
+        ([number [dict get $pn pn_tail_1mhz_dbc]] dBc/Hz from K_I of [number [dict get $pn k_i_mhz_per_ma]] MHz/mA\
+        and [number [dict get $pn tail_noise_pa]] pA/rtHz of tail current noise) to the Leeson estimate of\
+        [number [dict get $pn pn_leeson_1mhz_dbc]] dBc/Hz. The VCO curve with that term over offset is in\
+        the plot of the locked carrier's phase noise."]
     lappend text {*}[figure_block vco_core_layout.png "Layout of vco_core, 163.4 by 78.0 um. The\
         picture is not made from the run: make plots draws it from the GDS that make layout writes."]
     lappend text {*}[locked_noise_section $data $run_label]

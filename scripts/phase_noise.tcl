@@ -365,7 +365,9 @@ proc phase_noise::write_decks {folder band vpre carrier} {
 
 # two short runs of the loaded vco with the bias's current into ivco moved
 # by -step and +step of what it is; each writes the tank voltage and prints
-# the mean tail current over the window
+# the mean tail current over the window. Two runs each settled from en, not
+# one run with a step: through the bypass's resistance a step took over 40 ns
+# to settle and read K_I 25% low.
 proc phase_noise::sensitivity_decks {folder band vpre ivco} {
     variable tail_step
     variable window

@@ -239,13 +239,19 @@ test datasheet-34 {the Leeson curve gives the bench's own figure at 1 MHz} -body
     set curve [datasheet::leeson_curve $values 27 phase_noise.log]
     set at [lsearch -exact -index 0 -real -inline $curve 1e6]
     list [format %.1f [lindex $at 1]] [llength $curve] $notes
-} -result {-127.8 41 {{pn_1mhz_dbc is a Leeson estimate}}}
+} -result {-128.0 41 {{pn_1mhz_dbc is a Leeson estimate power summed with the tail current's term}}}
 
 test datasheet-35 {printed figures that do not give the printed estimate fail} -body {
     lassign [datasheet::printed [file join $cases datasheet_phase_noise.txt]] values
     dict set values q_loaded 4.4
     datasheet::leeson_curve $values 27 phase_noise.log
-} -returnCodes error -match glob -result {*give -121.7? dBc/Hz at 1 MHz, not the printed -127.83}
+} -returnCodes error -match glob -result {*give -121.8? dBc/Hz at 1 MHz, not the printed -127.96}
+
+test datasheet-35b {a total that is not the sum of its printed terms fails} -body {
+    lassign [datasheet::printed [file join $cases datasheet_phase_noise.txt]] values
+    dict set values pn_tail_1mhz_dbc -129.22
+    datasheet::leeson_curve $values 27 phase_noise.log
+} -returnCodes error -match glob -result {*terms sum to -125.5? dBc/Hz at 1 MHz, not the printed -127.64}
 
 # pending and report
 
