@@ -114,7 +114,7 @@ wire, and vss stays ideal. The IP carries its decoupling from vdd to vss at the 
      - 21 cap_cmim of 50 by 50 um and an rsil of 10 um by 5 um
 
 The decoupling takes 26 MIM squares of 2500 um2, 65000 um2 in all (about 0.26 by 0.26 mm with
-spacing), five times the drawn core's 12744 um2. The same 98 pF without the resistor would
+spacing), about three times the drawn core's 20570 um2. The same 98 pF without the resistor would
 resonate with the wire near 510 MHz with a Q of sqrt(L / C) / R, about 32. The pin's impedance
 would then peak near 100 ohm, and every edge of the IP's current, at the harmonics of the
 28.625 MHz reference and of the 229 MHz divider clock, would ring for 2 L / R = 20 ns. Four

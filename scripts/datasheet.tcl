@@ -1182,7 +1182,7 @@ proc datasheet::document {data} {
         and [number [dict get $pn tail_noise_pa]] pA/rtHz of tail current noise) to the Leeson estimate of\
         [number [dict get $pn pn_leeson_1mhz_dbc]] dBc/Hz. The VCO curve with that term over offset is in\
         the plot of the locked carrier's phase noise."]
-    lappend text {*}[figure_block vco_core_layout.png "Layout of vco_core, 163.4 by 78.0 um. The\
+    lappend text {*}[figure_block vco_core_layout.png "Layout of vco_core, 159.1 by 129.3 um. The\
         picture is not made from the run: make plots draws it from the GDS that make layout writes."]
     lappend text {*}[locked_noise_section $data $run_label]
 
