@@ -214,3 +214,53 @@ Findings after the first cut
      - ``make layout`` adds EXTBlock over the core's rppd with scripts/extblock.py, and the
        layout script draws its resistor with bar 0.
      - ``signoff run signoff/vco_core.toml`` (drc and lvs).
+
+Findings on the signed-off design
+---------------------------------
+
+A later review read the signed-off design: its netlists, the extracted core, the benches and
+their scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The phase-noise estimate ran .noise at the oscillator's dc point, where the tail, its
+       mirror and the filter resistor are common mode and add nothing. In the running
+       oscillator the tail current's noise moves the frequency through K_I, and with the landed
+       bias that term alone was about -108 dBc/Hz at tt.
+     - serious
+     - The phase_noise bench measures K_I from two transients with the tail current 5% either
+       side and the tail current's noise density with flicker from .noise, and power sums
+       K_I^2 S_I / (2 fm^2) with the Leeson estimate. The tail's gate now sits behind 2.4 Mohm
+       and 10 pF, bypassed until start, from a 200 uA reference at 10:1, and the tail is
+       160u/1u (doc/failures.rst, VCO noise).
+     - ``phase_noise`` bench at every corner (rows phase_noise, phase_noise_stretch), printing
+       k_i_mhz_per_ma, tail_noise_pa and both terms; doc/crossings.rst.
+   * - R22
+     - The datasheet showed the VCO's phase noise where a user gets the locked carrier, which at
+       1 MHz the loop sets, with R2, R3 and the pump above the VCO.
+     - serious
+     - A linear noise sum of the locked loop with the loop bench's own elements: the VCO with
+       its tail term, R2 and R3, the pump's .noise with up and dn on weighted by the reset
+       pulse, an assumed crystal reference and the divider's edge jitter (doc/locked_noise.rst).
+       No row.
+     - ``loop`` bench at every corner (pn_locked_1mhz_dbc and its terms); the datasheet's plot
+       from 10 kHz to 10 MHz.
+   * - R23
+     - The varactors' gates are the tank, at vdd through the coil, so the supply pushes the
+       frequency by about Kvco, and every bench had an ideal supply.
+     - serious
+     - The tune bench prints the pushing at the lock point with vdd 20 mV either side and the
+       ripple at 28.625 MHz that keeps the reference spur under -50 dBc; the datasheet states
+       the worst corner's. ``make lock-supply`` runs the lock at tt through a 1 nH bond wire with
+       damped on-chip decoupling and a 20 mV sag after lock (doc/lock_supply.rst). A filtered
+       or regulated supply for the tank is a later block.
+     - ``tune`` bench at every corner (pushing_mhz_per_v, ripple_50dbc_mv); ``make
+       lock-supply``.
