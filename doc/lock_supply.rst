@@ -147,43 +147,43 @@ settled level over the last 14.
      - Bonded supply
      - Ideal supply (lock bench)
    * - Band, release phase against its target 0.8
-     - 2, 0.784
-     - 2, 0.783
+     - 2, 0.785
+     - 2, 0.781
    * - Mean error over 1.5 to 2.0 us (ppm)
-     - 19.0
-     - 26.9
+     - 2.0
+     - 1.2
    * - Lock time to 200 ppm (us)
-     - 1.231
-     - 1.231
+     - 1.196
+     - 1.196
    * - vtune_lock (V)
-     - 0.717
-     - 0.718
+     - 0.709
+     - 0.710
    * - Supply current (mA)
-     - 5.107
-     - 5.108
+     - 5.287
+     - 5.289
    * - Reference spur (dBc)
-     - -68.7
-     - -66.3
+     - -70.9
+     - -71.9
    * - Pin before the step (V)
-     - 1.19949
+     - 1.19947
      -
    * - Pin ripple at 28.625 MHz, amplitude (mV)
      - 0.0038
      -
    * - Pin ripple, peak to peak (mV)
-     - 6.1
+     - 7.2
      -
    * - Largest period error over the 14 periods before the step (ppm)
-     - 27.4
+     - 4.1
      -
    * - Pin excursion after the step (mV)
-     - -25.6
+     - -25.2
      -
    * - Pin change, settled (mV)
      - -20.0
      -
    * - Frequency excursion (MHz)
-     - +1.606 (+1753 ppm), in the period ending 0.070 us after the step
+     - +1.657 (+1809 ppm), in the period ending 0.070 us after the step
      -
    * - Recovery to 200 ppm (us)
      - 0.419
@@ -192,27 +192,28 @@ settled level over the last 14.
      - not reached by 3.0 us
      -
 
-The ideal-supply column is the lock bench in the clean-clone CI run of commit c62960f (README).
-The bond wire and the decoupling leave the lock, the supply current and the reference spur as they
-were, and the difference in the mean error is within the 25 ppm that the lock run's settling
-follows (README, Lock run settings). The pin's ripple at 28.625 MHz is 0.0038 mV, far below the
-1.6 mV that gives a -50 dBc spur at tt. Its 6.1 mV peak to peak comes from faster currents of the
-IP, chiefly at twice the carrier (1.5 mV amplitude at 1832 MHz, read from the same run's waveform
-with lock::tone_amplitude), which the bench does not print.
+The ideal-supply column is the lock bench at tt on the same netlists
+(``signoff sim signoff/hulver.toml lock --corner tt,slow,fast,fast_mos_slow_rc,slow_mos_fast_rc -j 5``
+on the tree of commit 8dc24f8, whose netlists are those of the run below). The bond wire and the
+decoupling leave the lock, the supply current and the reference spur as they were. The pin's
+ripple at 28.625 MHz is 0.0038 mV, far below the 1.6 mV that gives a -50 dBc spur at tt. Its
+7.2 mV peak to peak comes from faster currents of the IP, chiefly at twice the carrier, which the
+bench does not print.
 
 The sag raises the frequency, since the pushing is negative. Read once a reference period from
-the same run's waveform (lock::period_frequencies from the step), the error is +1319 and +1753 ppm
-in the first two periods, crosses zero 0.21 us after the step, reaches -339 ppm at 0.31 us, and
-lies between -83 and -185 ppm from 0.49 us to the end of the run. The 20 ppm recovery is not
-reached because the loop has not settled to 20 ppm before the step either (27.4 ppm), and the tail
-after the step is of the order of the filter's zero time constant, R2 C2 = 4.5 kohm by 98 pF,
+the same run's waveform (lock::period_frequencies from the step), the error is +791 and +1837 ppm
+in the first two periods, crosses zero 0.20 us after the step, reaches -383 ppm at 0.30 us, and
+lies between -85 and -190 ppm from 0.45 us to the end of the run. The loop had settled within
+4.1 ppm before the step, so the 20 ppm recovery is missed by the loop's own slow tail after a
+frequency step, of the order of the filter's zero time constant, R2 C2 = 4.5 kohm by 98 pF,
 0.44 us. The run does not separate that tail from a slow response of the bias to the supply.
 
 The figures come from ``make lock-supply``, that is
 ``signoff sim signoff/hulver.toml lock_supply --corner tt -j 1 --out build/signoff/lock_supply``,
-started 2026-12-24 16:45 UTC on the tree of commit 13b5517. It took 24.4 CPU-minutes (1466.3 s
-user and 3.2 s system by /usr/bin/time), with the band search, the run to the release and the .ac
-of the network.
+started 2026-12-24 18:37 UTC on the tree of commit ee62a7d. It took 22.4 CPU-minutes (1342.6 s
+user and 2.6 s system by /usr/bin/time), with the band search, the run to the release and the .ac
+of the network. An earlier run on the landed core before its tail filter (commit 13b5517) gave an
+excursion of +1.606 MHz and the same 0.419 us to 200 ppm.
 
 Not run
 -------
