@@ -82,85 +82,85 @@ listed below the table.
      - tt, 1.32 V, 85 C
    * - ``tuning_range`` (``tune.cover_margin_mhz``)
      - at least 0 MHz
-     - 22.833
-     - 24.43
-     - 43.931
-     - 14.067
-     - 20.721
-     - 43.325
-     - 43.382
+     - 22.708
+     - 25.471
+     - 43.938
+     - 14.071
+     - 20.717
+     - 43.271
+     - 43.431
    * - ``tuning_monotonic`` (``tune.slope_min_mhz_per_v``)
      - at least 0 MHz/V
-     - 65.241
-     - 101.65
-     - 108.18
-     - 40.689
-     - 55.839
-     - 88.878
-     - 116.79
+     - 65.377
+     - 102.23
+     - 108.69
+     - 41.105
+     - 56.286
+     - 89.562
+     - 117.1
    * - ``phase_noise`` (``phase_noise.pn_1mhz_dbc``)
      - at most -118 dBc/Hz
-     - -127.82
-     - -126.55
-     - -129.86
-     - -128.45
-     - -126.67
-     - -128.88
-     - -127.6
+     - -127.34
+     - -126.54
+     - -128.71
+     - -128.22
+     - -126.7
+     - -128.48
+     - -127.26
    * - ``phase_noise_stretch`` (``phase_noise.pn_1mhz_dbc``)
      - at most -124 dBc/Hz (stretch)
-     - -127.82
-     - -126.55
-     - -129.86
-     - -128.45
-     - -126.67
-     - -128.88
-     - -127.6
+     - -127.34
+     - -126.54
+     - -128.71
+     - -128.22
+     - -126.7
+     - -128.48
+     - -127.26
    * - ``vco_startup`` (``vco_startup.startup_ns``)
      - at most 140 ns
-     - 46.293
-     - 70.855
-     - 32.708
-     - 46.415
-     - 66.321
-     - 38.27
-     - 55.529
+     - 48.045
+     - 68.02
+     - 23.362
+     - 41.666
+     - 65.147
+     - 27.264
+     - 52.109
    * - ``buffer_stability`` (``buffer.phase_margin_deg``)
      - at least 60 deg
-     - 63.63
+     - 63.62
      - 70.65
      - 62.87
      - 69.72
      - 64.47
-     - 67.14
+     - 67.13
      - 67.07
    * - ``bias_startup`` (``bias_startup.startup_ns``)
      - at most 100 ns
-     - 26.197
-     - 36.191
-     - 19.277
-     - 31.134
-     - 33.116
-     - 25.13
-     - 27.953
+     - 28.699
+     - 41.627
+     - 23.302
+     - 35.987
+     - 36.11
+     - 30.811
+     - 33.595
    * - ``phase_margin`` (``loop.phase_margin_deg``)
      - at least 45 deg
-     - 48
-     - 50.43
-     - 51.39
-     - 53.45
-     - 50.44
-     - 53.04
-     - 48.34
+     - 48.4
+     - 50.31
+     - 51.4
+     - 53.34
+     - 50.65
+     - 52.92
+     - 48.16
    * - ``model_agreement`` (``model_lock.lock_error_pct``)
      - at most 15 %
-     - 3.5
-     - **17.83 missed**
-     - **16.41 missed**
-     - **23.6 missed**
-     - 10.63
-     - 8.91
-     - 2.8
+     - 6.75
+     - **18.38 missed**
+     - 14.4
+     - **27.92 missed**
+     - 10.92
+     - 12.26
+     - 0
    * - ``logic_bench`` (``logic.failures``)
      - at most 0
      - 0
@@ -208,31 +208,31 @@ listed below the table.
      - 0.1128
    * - ``bias_stability`` (``bias_loop.phase_margin_deg``)
      - at least 60 deg
-     - 90.92
-     - 88.75
-     - 89.01
-     - 88.93
-     - 89.9
-     - 88.62
-     - 89.47
+     - 89.97
+     - 88.72
+     - 88.73
+     - 87.63
+     - 89.36
+     - 87.86
+     - 89.25
    * - ``prescaler_release`` (``prescaler_start.half_period_error_ps``)
      - at most 200 ps
-     - 10.25
-     - 22.27
+     - 10.08
+     - 20.69
      - 5.25
-     - 8.72
-     - 22.25
-     - 8.2
-     - 7.52
+     - 8.4
+     - 22.09
+     - 8.22
+     - 7.46
    * - ``precharge_start`` (``precharge.start_error_mv``)
      - at most 50 mV
-     - 12.652
-     - 8.7757
-     - 10.717
-     - 13.889
-     - 11.003
-     - 12.526
-     - 4.0298
+     - 12.12
+     - 10.283
+     - 11.574
+     - 14.864
+     - 10.268
+     - 13.051
+     - 2.7465
    * - ``pfd_reset_min`` (``pfd.reset_ps``)
      - at least 120 ps
      - 264.49
@@ -262,12 +262,12 @@ listed below the table.
      - 159.95
    * - ``standby_reference`` (``standby.ref_standby_ua``)
      - at most 1 uA
-     - 0.002592
+     - 0.00259
      - 0.000278
-     - 0.000185
-     - 0.0001876
-     - 0.000682
-     - 0.0002157
+     - 0.000184
+     - 0.0001879
+     - 0.000683
+     - 0.0002156
      - 0.000807
    * - ``replica_stability`` (``buffer.replica_margin_deg``)
      - at least 60 deg
@@ -280,13 +280,13 @@ listed below the table.
      - 94.71
    * - ``vpre_stability`` (``vpre_loop.phase_margin_deg``)
      - at least 60 deg
-     - 69.48
-     - 71.67
-     - 64.82
-     - 67.62
-     - 71.17
-     - 66.29
-     - 70.24
+     - 68.83
+     - 71.36
+     - 64.08
+     - 66.51
+     - 70.62
+     - 65.56
+     - 69.87
    * - ``prescaler_hot_low_supply`` (``vco_mismatch.wrong_half_periods``)
      - at most 0
      - 0
@@ -334,13 +334,13 @@ sample must hold is marked outside in bold, and a statistic's limit is shown for
      - 0.87
    * - ``vpre_offset`` (``bias_mismatch.vpre_offset_mv``)
      - at most 50 mV
-     - 12.475
-     - 1.5804
-     - 10.628
-     - 10.994
-     - 14.417
-     - 11.128
-     - 4.7436
+     - 12.483
+     - 1.5815
+     - 10.625
+     - 10.992
+     - 14.421
+     - 11.126
+     - 4.746
    * - ``icp_r2_spread`` (``bias_mismatch.icp_r2_v``)
      - sigma/mean at most 0.033
      - 2.3133
@@ -361,13 +361,13 @@ sample must hold is marked outside in bold, and a statistic's limit is shown for
      - 0
    * - ``vco_startup_mismatch`` (``vco_mismatch.startup_ns``)
      - at most 140 ns
-     - 53.661
-     - 92.544
-     - 47.223
-     - 51.836
-     - 75.114
-     - 53.659
-     - 74.256
+     - 58.049
+     - 86.044
+     - 32.428
+     - 46.28
+     - 77.658
+     - 38.524
+     - 68.9
 
 Every run gave its figures.
 
@@ -387,7 +387,7 @@ these rows are not in the table: lock_typical, lock, supply_current, reference_s
 Run
 ---
 
-The table was made by ``make crossings``, started on 2026-12-24 08:21 UTC. For every bench and
+The table was made by ``make crossings``, started on 2026-12-24 18:14 UTC. For every bench and
 crossing it ran ``signoff sim signoff/hulver.toml BENCH OPTIONS --samples 0 -j 1 --out
 build/crossings/CROSSING/BENCH``, with the options of the table of crossings, and then ``tclsh
 scripts/crossings.tcl table``.
