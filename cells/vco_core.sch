@@ -93,25 +93,25 @@ N 420 550 420 595 {}
 N 420 595 420 640 {}
 N 380 595 420 595 {}
 N 460 595 490 595 {}
-N 490 595 520 595 {}
+N 490 595 580 595 {}
 N 490 595 490 240 {}
 N 400 240 490 240 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 550 0 0 {name=Mstartd_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 560 550 560 520 {}
-N 560 520 560 500 {}
-C {lab_pin.sym} 560 500 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 640 0 0 {name=Mstartd_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 560 640 560 670 {}
-N 560 670 560 690 {}
-C {lab_pin.sym} 560 690 0 1 {name=l17 lab=vss}
-N 560 580 560 595 {}
-N 560 595 560 610 {}
-N 520 550 520 595 {}
-N 520 595 520 640 {}
-N 560 595 660 595 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 550 0 0 {name=Mstartd_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 550 620 520 {}
+N 620 520 620 500 {}
+C {lab_pin.sym} 620 500 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=Mstartd_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 640 620 670 {}
+N 620 670 620 690 {}
+C {lab_pin.sym} 620 690 0 1 {name=l17 lab=vss}
+N 620 580 620 595 {}
+N 620 595 620 610 {}
+N 580 550 580 595 {}
+N 580 595 580 640 {}
+N 620 595 660 595 {}
 N 660 595 660 240 {}
 N 640 240 660 240 {}
-T {2 fF on start} 580 650 0 0 0.2 0.2 {}
+T {2 fF on start} 660 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=Mdiode w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 330 920 360 {}
 N 920 360 920 450 {}
