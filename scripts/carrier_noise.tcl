@@ -226,19 +226,12 @@ proc carrier::spectrum {inputs offsets} {
 
 # decks
 
-proc carrier::header {handle title} {
-    puts $handle $title
-    puts $handle ".include [vco::setting SIGNOFF_HEADER]"
-    puts $handle ".include [vco::setting SIGNOFF_NETLIST]"
-    puts $handle "vsupply vdd 0 {vdd}"
-}
-
 # the pump with up and dn on at vcp held at vpre: .noise of the current out
 # of its vcp pin, whose ammeter leaves the filter's own noise in the holding
 # source. No klu here, because klu breaks .noise.
 proc carrier::pump_deck {path vpre} {
     set handle [open $path w]
-    header $handle "pump current noise with up and dn on"
+    loop::header $handle "pump current noise with up and dn on"
     puts $handle [string map [list @VPRE@ $vpre] {
 ven en_source 0 {vdd}
 ren en_source en 1k
@@ -278,7 +271,7 @@ wrdata pump_noise.txt onoise_spectrum
 # edges, the second measured, as in lock
 proc carrier::reset_deck {path} {
     set handle [open $path w]
-    header $handle "pfd reset pulse"
+    loop::header $handle "pfd reset pulse"
     puts $handle {
 vstart start_source 0 pwl(0 0 1n 0 1.2n {vdd})
 rstart start_source start 1k
@@ -312,7 +305,7 @@ proc carrier::edge_deck {path frequency amplitude} {
     variable edge_window
     lassign $edge_window from to
     set handle [open $path w]
-    header $handle "divider edge from the tank's swing"
+    loop::header $handle "divider edge from the tank's swing"
     puts $handle [string map [list @F@ [format %.6g $frequency] @A@ [format %.4g [expr {$amplitude / 2.0}]]] {
 ven en_source 0 {vdd}
 ren en_source en 1k
@@ -347,7 +340,7 @@ meas tran edge_slew find slope when v(@NODE@)=$&middle td=@FROM@ rise=1
 proc carrier::edge_noise_deck {path common} {
     variable edge_node
     set handle [open $path w]
-    header $handle "cml2cmos noise at its switching point"
+    loop::header $handle "cml2cmos noise at its switching point"
     puts $handle [string map [list @COMMON@ [format %.5g $common]] {
 ven en_source 0 {vdd}
 ren en_source en 1k
