@@ -131,7 +131,7 @@ CROSSING_RUN = log=build/crossings/$$0/$$1.log; shift; mkdir -p build/crossings/
 crossings: netlists layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	date -u '+%Y-%m-%d %H:%M UTC' >build/crossings/started
+	{ date -u '+%Y-%m-%d %H:%M UTC' | tr -d '\n'; echo " on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')"; } >build/crossings/started
 	tclsh scripts/crossings.tcl runs signoff/hulver.toml build/crossings $(CROSSINGS) >build/crossings/runs
 	sed -n 's/^command //p' build/crossings/runs | xargs -L 1 sh -c '$(CROSSING_RUN)'
 	sed -n 's/^deck //p' build/crossings/runs | xargs -L 1 -P 2 sh -c '$(CROSSING_RUN)'

@@ -109,7 +109,7 @@ Cases from the second review
        is far below its level. From a filter at 0.1 V, vcp, vc2 and vtune are within 2 mV of
        vdd - 0.6 V 130 to 140 ns after en at tt and within 26 mV at slow (corner sweep of the
        ``precharge`` bench), and the whole loop started from that cold filter locks at tt with a
-       mean error of 35.8 ppm over 1.5 to 2.0 us (``lock_cold`` bench on the netlists of c62960f,
+       mean error of 6.7 ppm over 1.5 to 2.0 us (``lock_cold`` bench on the netlists of b52c4a8,
        release at the worst phase).
      - ``precharge`` bench (row precharge_start); the cold lock run is a make target outside CI.
    * - 2

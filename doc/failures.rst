@@ -235,6 +235,14 @@ A seeded noise source that set the time step
    frequency by about 0.1%. The start-up noise in the lock bench is a seeded PWL that ends once
    the oscillator has started, and the VCO benches use a 100 ps step.
 
+A tail sensitivity from one run with a step
+   The first K_I measurement stepped the current into ivco within one run of the loaded VCO and
+   read the frequency before and after the step. Through the bypass's resistance and the 10 pF
+   filter the tail settled over more than 40 ns after the step, so the window after it read K_I
+   about 25% low against two runs each settled from en. The bench now makes the two runs, with
+   the current moved 5% either side of the bias's own, and takes K_I from their mean tail
+   currents and frequencies.
+
 Charge pump
 -----------
 
