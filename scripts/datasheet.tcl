@@ -410,6 +410,14 @@ proc datasheet::source_of {config row run} {
     return "schematic"
 }
 
+# the netlists that a bench of the main configuration simulates, by source_of's rule, and the run
+proc datasheet::bench_label {data bench run_label} {
+    set main [dict get $data main]
+    set config [dict get $data configs $main config]
+    set row [dict create name $bench bench $bench figure {}]
+    return "$bench bench, [source_of $config $row [dict get $data run]], $run_label"
+}
+
 # every subcircuit that a deck instantiates, through the files it includes
 proc datasheet::instantiated {deck run {seen {}}} {
     if {![file exists $deck]} {
@@ -984,10 +992,10 @@ proc datasheet::locked_noise_section {data run_label} {
         }
         lappend lines $line
     }
-    lappend text [crossings::rst_table "Phase noise at 1 MHz offset in dBc/Hz, loop bench, $run_label" \
+    lappend text [crossings::rst_table "Phase noise at 1 MHz offset in dBc/Hz, [bench_label $data loop $run_label]" \
         "18 10 8 8 8 8 10 9 9" $lines] ""
-    lappend text {*}[figure_block datasheet_locked_noise.png "Phase noise at tt against offset (loop\
-        bench, $run_label): the VCO alone, the locked carrier, and each contribution to it."]
+    lappend text {*}[figure_block datasheet_locked_noise.png "Phase noise at tt against offset\
+        ([bench_label $data loop $run_label]): the VCO alone, the locked carrier, and each contribution to it."]
     return $text
 }
 
@@ -1120,7 +1128,7 @@ proc datasheet::document {data} {
             lappend differ "$corner (band [dict get $pick tune_band])"
         }
     }
-    lappend text [crossings::rst_table "Band picked at each corner, $run_label" "18 9 11 11 11 11 9" $lines] ""
+    lappend text [crossings::rst_table "Band picked at each corner, [bench_label $data tune $run_label]; the pick from the lock bench" "18 9 11 11 11 11 9" $lines] ""
     if {[llength $differ]} {
         lappend text [paragraph "The tune bench's own search picked another band at [join $differ {, }]."] ""
     }
@@ -1158,20 +1166,20 @@ proc datasheet::document {data} {
         anywhere from 0 V to vdd. The first figure has no row in the specification, and it is\
         greatest at $highest ([number [dict get $currents $highest]] uA). The limit of\
         [join $limits {, and of }]."] ""
-    lappend text [crossings::rst_table "Standby current, $run_label" "20 16 30" $lines] ""
+    lappend text [crossings::rst_table "Standby current, [bench_label $data standby $run_label]" "20 16 30" $lines] ""
 
-    lappend text {*}[supply_ripple [file join [dict get $data run] build signoff $main spec] [dict keys $corners] $run_label]
+    lappend text {*}[supply_ripple [file join [dict get $data run] build signoff $main spec] [dict keys $corners] [bench_label $data tune $run_label]]
 
     # plots
     lappend text {*}[heading "Plots" -]
     lappend text {*}[figure_block datasheet_tune.png "Tuning curves of the extracted core, loaded by the\
-        prescaler, in each band at every corner (tune bench, $run_label). The grey horizontal lines\
+        prescaler, in each band at every corner ([bench_label $data tune $run_label]). The grey horizontal lines\
         mark 890 and 945 MHz and the vertical ones vtune 0.3 and 0.85 V."]
-    lappend text {*}[figure_block datasheet_lock.png "Lock from enable at tt (lock bench, $run_label):\
+    lappend text {*}[figure_block datasheet_lock.png "Lock from enable at tt ([bench_label $data lock $run_label]):\
         the output frequency averaged over each reference period, and vcp and vtune."]
     set pn [dict get $data phase_noise values]
     lappend text {*}[figure_block datasheet_phase_noise.png "VCO phase noise at tt against offset,\
-        a Leeson estimate from the figures that the phase_noise bench printed ($run_label): a\
+        a Leeson estimate from the figures that the phase_noise bench printed ([bench_label $data phase_noise $run_label]): a\
         noise factor of [number [dict get $pn noise_factor]] from .noise of the pair and tail, the\
         tank's loaded Q of [number [dict get $pn q_loaded]] and Rp of [number [dict get $pn rp_ohm]] ohm\
         from an .ac sweep, and the carrier's amplitude of [number [dict get $pn amplitude_v]] V at\

@@ -402,6 +402,25 @@ test datasheet-57 {the document has the locked carrier's table and plot} -body {
         [string match "*datasheet_locked_noise.png*" $text]
 } -result {{{   * - tt} tt {   * - slow} slow {   * - fast} fast} 0 1 1}
 
+test datasheet-58 {each bench's table and plot names its netlists and the run} -body {
+    set text [string map {"\n   " " "} [datasheet::document [datasheet::collect $run abc1234]]]
+    set found {}
+    foreach caption {
+        "Standby current, standby bench, "
+        "Supply pushing at the lock point, tune bench, "
+        "Tuning curves of the extracted core, loaded by the prescaler, in each band at every corner (tune bench, "
+        "Lock from enable at tt (lock bench, "
+        "phase_noise bench printed (phase_noise bench, "
+        "Phase noise at 1 MHz offset in dBc/Hz, loop bench, "
+    } {
+        set start [string first $caption $text]
+        set end [string first "CI run of abc1234" $text $start]
+        lappend found [expr {$start < 0 || $end < 0 ? "missing" :
+            [string range $text [expr {$start + [string length $caption]}] [expr {$end - 3}]]}]
+    }
+    set found
+} -result {{extracted vco_core, other blocks schematic} {extracted vco_core, other blocks schematic} {extracted vco_core, other blocks schematic} {extracted vco_core, other blocks schematic} {extracted vco_core, other blocks schematic} {model (linear loop equations)}}
+
 foreach folder {datasheet_run datasheet_short datasheet_ports datasheet_broken datasheet_no_noise datasheet_ripple picks locked} {
     file delete -force [file join [temporaryDirectory] $folder]
 }

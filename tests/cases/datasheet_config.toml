@@ -20,6 +20,11 @@ command = "tclsh scripts/tune.tcl"
 cell = ["vco_core", "bias"]
 
 [[bench]]
+name = "phase_noise"
+command = "tclsh scripts/phase_noise.tcl"
+cell = ["vco_core", "bias"]
+
+[[bench]]
 name = "loop"
 command = "tclsh scripts/loop.tcl"
 cell = ["vco_core", "cp", "bias"]
