@@ -30,47 +30,47 @@ band does not rise through 916.0 MHz between 0 V and vdd.
      - Ripple for -50 dBc (mV)
    * - tt
      - 2
-     - 0.6973
-     - 121.2
-     - 913.710
-     - 918.225
-     - -112.88
-     - 1.604
+     - 0.6900
+     - 121.9
+     - 913.740
+     - 918.377
+     - -115.94
+     - 1.561
    * - slow
      - 1
-     - 0.4527
-     - 157.1
-     - 913.054
-     - 919.313
-     - -156.46
-     - 1.157
+     - 0.4467
+     - 157.9
+     - 912.994
+     - 919.415
+     - -160.52
+     - 1.128
    * - fast
      - 2
-     - 0.6865
-     - 193.2
-     - 912.310
-     - 920.124
-     - -195.35
-     - 0.927
+     - 0.6826
+     - 193.3
+     - 912.318
+     - 920.162
+     - -196.11
+     - 0.923
    * - fast_mos_slow_rc
      - 1
-     - 0.8173
-     - 136.0
-     - 913.624
-     - 918.978
-     - -133.85
-     - 1.353
+     - 0.8111
+     - 136.6
+     - 913.604
+     - 919.061
+     - -136.41
+     - 1.327
    * - slow_mos_fast_rc
      - 3
-     - 0.5284
-     - 129.6
-     - 913.511
-     - 918.407
-     - -122.39
-     - 1.479
+     - 0.5254
+     - 130.4
+     - 913.534
+     - 918.525
+     - -124.77
+     - 1.451
 
 The tuning slope is the bench's kvco_lock_mhz_per_v, across the sweep's points either side of the
-lock point. The pushing lies within 7% of minus that slope at every corner. The trapezoidal rule at
+lock point. The pushing lies within 5% of minus that slope at every corner. The trapezoidal rule at
 20 ps lowers both frequencies of a pair alike (about -790 ppm), so it changes the pushing by less
 than 0.1%. Two scratch runs of tune::push_run of commit c28e561 at tt, outside the bench, checked
 the settings: a dwell of 90 ns in place of 30 ns gave -112.76 MHz/V, and a step of 10 mV in place
@@ -82,14 +82,12 @@ frequencies at 20 log10(pushing A / (2 fm)) dBc. The loop gain at 28.625 MHz is 
 negligible, because the loop's crossover lies near 2 MHz, so the VCO is pushed as if it ran free.
 The ripple that reaches vtune through the pump and the filter, and the amplitude modulation, are
 left out. The bench prints the amplitude that gives -50 dBc as ripple_50dbc_mv
-(tune::ripple_mv). The worst corner is fast, where a ripple of 0.93 mV at 28.625 MHz already gives
+(tune::ripple_mv). The worst corner is fast, where a ripple of 0.92 mV at 28.625 MHz already gives
 -50 dBc. No row judges the pushing or the ripple.
 
-The figures come from
-``signoff sim signoff/hulver.toml tune --corner tt,slow,fast,fast_mos_slow_rc,slow_mos_fast_rc -j 1 --out build/signoff/tune_push``,
-started 2026-12-24 17:12 UTC on the tree of commit 13b5517. It took 26.6 CPU-minutes (1589.7 s
-user and 6.1 s system by /usr/bin/time) for the five corners. It ran with -j 1 in place of -j 2,
-because each corner of the tune bench already runs two decks at once.
+The figures come from the tune bench of the clean-clone CI run of the README's Results (commit
+2b2edb7, started 2026-12-25 03:09 UTC), on the extracted core. An earlier run of the bench alone at
+commit 13b5517, before the VCO's tail filter, gave -112.88 MHz/V at tt and 0.927 mV at fast.
 
 Supply network
 --------------

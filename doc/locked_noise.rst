@@ -75,10 +75,9 @@ Both figures are variables of scripts/carrier_noise.tcl, and the bench prints th
 Results
 -------
 
-The figures below come from ``signoff sim signoff/hulver.toml loop --corner tt --schematic`` and
-``signoff sim signoff/hulver.toml loop --corner slow,fast,fast_mos_slow_rc,slow_mos_fast_rc -j 1
---schematic``, run at commit abdb443. These runs simulate every block's schematic, the VCO core
-included, not the core's extraction, and no CI run has made them yet. No row judges them.
+The figures below come from the loop bench of the clean-clone CI run of the README's Results
+(commit 2b2edb7, started 2026-12-25 03:09 UTC), whose benches that hold the VCO core simulate its
+extracted layout with every other block as its schematic. No row judges them.
 
 .. list-table:: L at 1 MHz offset (dBc/Hz)
    :header-rows: 1
@@ -94,26 +93,26 @@ included, not the core's extraction, and no CI run has made them yet. No row jud
      - Divider
      - Locked
    * - tt
-     - -127.6
-     - -131.1
-     - -124.2
+     - -127.7
+     - -130.8
+     - -124.3
      - -129.1
      - -116.8
-     - -118.0
+     - -118.1
      - -120.9
      - -113.0
    * - slow
-     - -127.6
-     - -130.1
-     - -124.2
-     - -129.1
-     - -114.7
-     - -118.3
-     - -121.5
-     - -112.1
+     - -127.7
+     - -130.0
+     - -124.3
+     - -129.2
+     - -114.8
+     - -118.4
+     - -121.6
+     - -112.2
    * - fast
-     - -127.5
-     - -132.9
+     - -127.6
+     - -132.4
      - -124.3
      - -129.2
      - -118.4
@@ -121,21 +120,21 @@ included, not the core's extraction, and no CI run has made them yet. No row jud
      - -121.6
      - -113.7
    * - fast_mos_slow_rc
-     - -126.7
-     - -131.6
+     - -126.8
+     - -131.3
      - -123.3
      - -128.2
      - -117.6
-     - -118.2
-     - -119.8
+     - -118.3
+     - -119.9
      - -113.1
    * - slow_mos_fast_rc
      - -128.5
-     - -131.0
-     - -125.2
+     - -130.7
+     - -125.3
      - -130.1
-     - -115.3
-     - -117.7
+     - -115.4
+     - -117.8
      - -122.8
      - -112.5
 
@@ -151,49 +150,52 @@ included, not the core's extraction, and no CI run has made them yet. No row jud
      - cml2cmos slew (V/ns)
      - cml2cmos jitter (fs rms)
    * - tt
-     - 1.73
+     - 1.67
      - 241.9
      - 0.69
      - 51.3
      - 2.80
      - 620
    * - slow
-     - 1.52
+     - 1.48
      - 356.2
      - 1.02
      - 48.0
-     - 3.18
+     - 3.17
      - 591
    * - fast
-     - 2.08
+     - 2.00
      - 183.0
      - 0.52
      - 54.9
      - 2.64
      - 550
    * - fast_mos_slow_rc
-     - 1.95
+     - 1.89
      - 182.4
      - 0.52
      - 51.0
      - 2.38
      - 713
    * - slow_mos_fast_rc
-     - 1.59
+     - 1.55
      - 359.5
      - 1.03
      - 52.5
-     - 3.55
+     - 3.56
      - 471
 
-The locked carrier reads -112.1 to -113.7 dBc/Hz at 1 MHz, 13.6 to 16.0 dB above the VCO alone. At
+The locked carrier reads -112.2 to -113.7 dBc/Hz at 1 MHz, 13.7 to 16.0 dB above the VCO alone. At
 1 MHz the pump and the assumed reference lead, followed by the divider and R2. In band the pump
 leads: at tt the locked carrier is -105.9 dBc/Hz at 10 kHz (pump -107.1) and -112.9 dBc/Hz at
 100 kHz (pump -115.1). Most of the pump's noise at 1 MHz comes from the replica's current source and
 its mirror (xm16 and xm19 of cp), which set the up source's current. The jitter column is the rms
 of cml2cmos's timing noise above fref / 2, which the sampling folds into every offset. The VCO
-alone agrees with the phase_noise bench's own pn_1mhz_dbc at tt (-127.56 dBc/Hz from
-``signoff sim signoff/hulver.toml phase_noise --corner tt --schematic``).
+alone agrees with the phase_noise bench's own pn_1mhz_dbc of the same run at every corner, to the
+printed digits (-127.65 dBc/Hz at tt). Below about 100 kHz the VCO alone rises faster than 1/f^3:
+the bias's flicker noise reaches the tail through the 6 kHz filter, whose attenuation falls
+towards low offsets (-101.5 dBc/Hz at 100 kHz and -58.6 at 10 kHz at tt). The loop takes that
+out: the VCO's term in the locked carrier is -134.3 dBc/Hz at 10 kHz.
 
 What the sum assumes and leaves out
 -----------------------------------
@@ -204,7 +206,8 @@ steady on state, averaged over the period by the on fraction. The switching edge
 that the switches inject, noise folded by the pump's sampling and the idle pump's own noise are
 left out. The divider's noise is the steady-state noise of a node that crosses in about 0.3 ns,
 which probably reads high. The reset pulse of the second coincident pair is 13 ps shorter at tt
-than the first pair after release that the pfd bench measures (254.6 ps).
+than the first pair after release that the pfd bench measures (241.9 against 254.6 ps in the same
+run).
 
 R2 and R3 are the kit's rppd. In lock they carry no dc current, and the 1/f noise of the rppd
 model (r3_cmc) scales with the current, so only their thermal noise remains. In the pump deck's
@@ -214,8 +217,8 @@ noiseless.
 The pfd's own noise, the jitter of ref_input, supply and substrate noise, and noise that reaches
 vtune from outside the filter (the varactors' leakage) are left out. Kvco and the elements are
 small-signal values about vpre in the picked band, while the lock bench's vtune_lock in the CI
-run of the README lies up to 0.12 V above vpre. The loop is taken as linear, and the sampling delay as
-a pure phase lag.
+run of the README lies from 0.03 V below vpre (fast) to 0.11 V above it (tt). The loop is taken as
+linear, and the sampling delay as a pure phase lag.
 
 Run time
 --------

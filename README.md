@@ -99,8 +99,8 @@ the drawn widths and the kit's typical sheet and cut resistances: about 0.03 to 
 coil port to the top plates of Cfix and the band capacitors, 0.28 ohm to Cfix's crossed bottom
 plate, 0.6 ohm to the varactor gates (0.3 ohm of it in the gate poly, contacted at both ends), and
 6.2 ohm to the pair's drains. Taken as parallel losses at 916 MHz these come to about 36 kohm
-across the tank against a loaded Rp of 517 to 545 ohm, which lowers Rp, and with it Q, by about
-1.4%. With the tail current fixed, that moves the Leeson estimate up by about 0.2 dB, which is not
+across the tank against a loaded Rp of 517 to 569 ohm, which lowers Rp, and with it Q, by about
+1.4 to 1.6%. With the tail current fixed, that moves the Leeson estimate up by about 0.2 dB, which is not
 in the phase_noise figures below.
 
 ## VCO noise
@@ -114,16 +114,17 @@ VCO's sensitivity K_I = df/dI, which two short transients with the tail current 
 give. The term is K_I^2 S_I / (2 fm^2). The dc-point .noise cannot see it, because there the tail
 is common mode.
 
-K_I lies between -5 and -7.5 MHz/mA over the corners and is set by the varactors' bias and the
+K_I lies between -5.4 and -7.2 MHz/mA over the corners and is set by the varactors' bias and the
 amplitude, which the band plan fixes, so the design lowers S_I instead. The tail's gate sits behind
 2.4 Mohm of rhigh and 10 pF of cap_cmim, a pole near 6 kHz, so that the bias's bandgap, its
 output mirror and the mirror diode are about 45 dB down at 1 MHz, and the resistor's own noise is
-about 15 pA/rtHz at the tail. The reference into the core is 200 uA and the mirror 10:1, so that
+12 to 21 pA/rtHz at the tail. The reference into the core is 200 uA and the mirror 10:1, so that
 the filter charges within the VCO's start-up, and a transmission gate shorts the resistor until
-start. The tail is 160u/1u, which keeps its own flicker noise near 20 pA/rtHz. The filter costs
+start. The tail is 160u/1u, which keeps its own noise near 21 to 23 pA/rtHz. The filter costs
 7826 um2 of the core (it grew from 12744 to 20570 um2) and 150 uA of supply. With the landed bias
-the tail's term was about -108 dBc/Hz at tt (doc/failures.rst, VCO noise); it now stands 7 to
-13 dB under the Leeson term at every corner (Results).
+the tail's term was about -108 dBc/Hz at tt (doc/failures.rst, VCO noise). In the CI run of
+Results the tail current's noise is 24.5 to 32.2 pA/rtHz at 1 MHz, and the tail's term stands 7.4
+(fast) to 13.5 dB (fast_mos_slow_rc) under the Leeson term.
 
 At 1 MHz the locked carrier is set by the loop rather than by the VCO. The loop bench sums the
 VCO's noise, R2 and R3, the pump, an assumed crystal reference and the divider through the loop's
@@ -131,61 +132,67 @@ own transfer functions (doc/locked_noise.rst), and the datasheet plots it.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of main at commit c62960f on
-2026-12-24, started 06:47 UTC (85 minutes, pinned by taskset to 2 of the machine's cores, while one
-single-threaded lock run used a third), where `signoff run` ended SIGNOFF PASS
-on signoff/hulver.toml and on signoff/vco_core.toml. doc/datasheet.rst is generated from the same
-run. The benches that hold the VCO core (lock, model_lock, tune, phase_noise, vco_startup,
-vco_mismatch, loop, bias_startup, precharge and standby) simulate its extracted layout with every
-other block as its schematic; the others simulate schematics only. Corners are those of the locked
-limits: tt is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C; the last two
-pair each MOS extreme with the opposite passive extreme. A row's limit holds at every corner unless
-the row names fewer, and a mismatch row gives its worst sample.
+Every figure below comes from one `.ci/run` in a clean clone of main at commit 2b2edb7 on
+2026-12-25, started 03:09 UTC (111 minutes, pinned by taskset to 2 of the machine's cores, beside a
+second pinned run of commit bc50db8 on two others, whose benches and netlists are the same), where
+`signoff run` ended SIGNOFF PASS on signoff/hulver.toml and on signoff/vco_core.toml.
+doc/datasheet.rst is generated from the same run. The benches that hold the VCO core (lock,
+model_lock, tune, phase_noise, vco_startup, vco_mismatch, loop, bias_startup, precharge and standby)
+simulate its extracted layout with every other block as its schematic; the others simulate
+schematics only. Corners are those of the locked limits: tt is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+-20 C; fast is ff, 1.32 V, 85 C; the last two pair each MOS extreme with the opposite passive
+extreme. A row's limit holds at every corner unless the row names fewer, and a mismatch row gives
+its worst sample.
 
 | row | limit | netlist | tt | slow | fast | fast MOS, slow RC | slow MOS, fast RC |
 |---|---|---|---|---|---|---|---|
-| lock_typical, lock: mean error over 1.5 to 2.0 us (ppm) | at most 200 | extracted core | 26.9 | 74.0 | 2.1 | 38.9 | 24.0 |
-| lock time to 200 ppm, each reference period (us) | no row | extracted core | 1.23 | 0.64 | 0.46 | 1.41 | 0.88 |
+| lock_typical, lock: mean error over 1.5 to 2.0 us (ppm) | at most 200 | extracted core | 1.2 | 74.3 | 2.3 | 43.4 | 23.5 |
+| lock time to 200 ppm, each reference period (us) | no row | extracted core | 1.20 | 0.60 | 0.78 | 1.41 | 0.85 |
 | band picked at the bias's vpre | no row | extracted core | 2 | 1 | 2 | 1 | 3 |
-| vtune_lock: mean vtune over 1.5 to 2.0 us (V) | 0.3 to 0.85 | extracted core | 0.718 | 0.466 | 0.697 | 0.833 | 0.548 |
-| first fb edge after its ref edge (ns) | no row | extracted core | 0.42 | 0.96 | -1.09 | 0.12 | 0.65 |
-| vco frequency over the reference period before start (MHz) | no row | extracted core | 902.3 | 917.9 | 922.2 | 902.2 | 906.9 |
-| release phase in vco cycles: achieved, target | within 0.2 of target | extracted core | 0.783, 0.8 | 0.199, 0.2 | 0.200, 0.2 | 0.797, 0.8 | 0.799, 0.8 |
-| supply_current, locked (mA) | at most 6, tt | extracted core | 5.11 | 4.40 | 5.92 | 4.87 | 5.35 |
-| standby current, en low (uA) | no row | extracted core | 0.96 | 0.45 | 10.75 | 10.54 | 0.75 |
+| vtune_lock: mean vtune over 1.5 to 2.0 us (V) | 0.3 to 0.85 | extracted core | 0.710 | 0.459 | 0.693 | 0.826 | 0.544 |
+| first fb edge after its ref edge (ns) | no row | extracted core | 0.40 | 0.93 | -1.11 | 0.10 | 0.65 |
+| vco frequency over the reference period before start (MHz) | no row | extracted core | 903.1 | 918.8 | 923.0 | 902.9 | 907.2 |
+| release phase in vco cycles: achieved, target | within 0.2 of target | extracted core | 0.781, 0.8 | 0.201, 0.2 | 0.199, 0.2 | 0.800, 0.8 | 0.797, 0.8 |
+| supply_current, locked (mA) | at most 6, tt | extracted core | 5.29 | 4.59 | 6.08 | 5.00 | 5.59 |
+| standby current, en low (uA) | no row | extracted core | 1.01 | 0.46 | 11.89 | 11.67 | 0.75 |
 | standby_reference: rise with ref resting anywhere (nA) | at most 1000 | extracted core | 0.2 | 0.2 | 3.1 | 3.1 | 0.2 |
-| reference_spur (dBc), stretch | at most -50 | extracted core | -66.3 | -60.2 | -70.3 | -52.1 | -71.9 |
-| tuning_range: cover margin (MHz) | at least 0 | extracted core | 29.9 | 9.9 | 44.4 | 18.9 | 13.5 |
-| tuning_monotonic: least slope (MHz/V) | at least 0 | extracted core | 73.6 | 34.9 | 133.6 | 104.8 | 48.2 |
-| phase_noise at 1 MHz, Leeson estimate (dBc/Hz) | at most -118 (stretch -124) | extracted core | -127.8 | -127.8 | -128.2 | -127.0 | -128.9 |
-| loaded Q and Rp of the tank (ohm) | no row | extracted core | 8.83, 516 | 9.14, 542 | 9.11, 546 | 9.08, 530 | 8.81, 517 |
-| vco_startup (ns), both configurations | at most 140 | extracted core | 48.7 | 60.5 | 41.3 | 67.2 | 41.0 |
-| vco_startup_mismatch, 5 samples (ns) | at most 140 | extracted core | 63.6 | 65.2 | 59.6 | 104.7 | 44.9 |
+| reference_spur (dBc), stretch | at most -50 | extracted core | -72.0 | -57.9 | -70.5 | -51.9 | -70.7 |
+| tuning_range: cover margin (MHz) | at least 0 | extracted core | 29.9 | 9.9 | 44.5 | 19.7 | 12.9 |
+| tuning_monotonic: least slope (MHz/V) | at least 0 | extracted core | 74.1 | 35.2 | 133.7 | 104.9 | 48.9 |
+| phase_noise at 1 MHz, Leeson and tail terms summed (dBc/Hz) | at most -118 (stretch -124) | extracted core | -127.7 | -127.7 | -127.6 | -126.8 | -128.5 |
+| Leeson term, tail term at 1 MHz (dBc/Hz) | no row | extracted core | -128.0, -139.3 | -128.0, -140.4 | -128.3, -135.7 | -127.0, -140.5 | -129.1, -137.4 |
+| K_I = df/dI of the tail (MHz/mA), tail current noise at 1 MHz (pA/rtHz) | no row | extracted core | -5.60, 27.5 | -5.52, 24.5 | -7.20, 32.2 | -5.40, 24.7 | -6.19, 30.8 |
+| loaded Q and Rp of the tank (ohm) | no row | extracted core | 8.85, 517 | 9.12, 542 | 9.50, 569 | 9.32, 544 | 8.82, 518 |
+| pushing at the lock point (MHz/V) | no row | extracted core | -115.9 | -160.5 | -196.1 | -136.4 | -124.8 |
+| locked carrier's phase noise at 1 MHz, linear sum (dBc/Hz) | no row | extracted core | -113.0 | -112.2 | -113.7 | -113.1 | -112.5 |
+| vco_startup (ns), both configurations | at most 140 | extracted core | 43.1 | 63.1 | 38.7 | 59.1 | 47.6 |
+| vco_startup_mismatch, 5 samples (ns) | at most 140 | extracted core | 53.1 | 67.2 | 54.8 | 92.0 | 49.8 |
 | prescaler_mismatch, 5 samples (wrong half periods) | 0 | extracted core | 0 | 0 | 0 | 0 | 0 |
 | prescaler_hot_low_supply: tt at 1.08 V, 85 C (wrong half periods) | 0 | extracted core | 0 | - | - | - | - |
 | prescaler_slow_hot: ss at 85 C, 1.08 V and 1.32 V (wrong half periods) | 0 | extracted core | - | 0, 0 | - | - | - |
-| phase_margin, loop equations with T/2 delay (deg) | at least 45 | extracted core | 51.9 | 54.0 | 47.6 | 48.6 | 52.1 |
-| Kvco at vpre (MHz/V) and fc (MHz) | no row | extracted core | 155, 1.67 | 141, 1.53 | 184, 2.04 | 175, 1.90 | 140, 1.55 |
-| precharge_start from a cold filter (mV) | at most 50 | extracted core | 2.5 | 26.3 | 4.3 | 8.9 | 22.8 |
-| bias_startup (ns) | at most 100 | extracted core | 28.4 | 38.3 | 21.7 | 29.5 | 30.2 |
+| phase_margin, loop equations with T/2 delay (deg) | at least 45 | extracted core | 52.0 | 54.5 | 48.0 | 48.7 | 52.1 |
+| Kvco at vpre (MHz/V) and fc (MHz) | no row | extracted core | 154, 1.67 | 144, 1.48 | 180, 2.00 | 175, 1.89 | 141, 1.55 |
+| precharge_start from a cold filter (mV) | at most 50 | extracted core | 3.3 | 27.8 | 4.1 | 8.1 | 23.3 |
+| bias_startup (ns) | at most 100 | extracted core | 33.1 | 44.1 | 26.4 | 34.8 | 34.6 |
 | cp_mismatch, 20 samples (%) | at most 5 | schematic | 1.14 | 2.92 | 1.95 | 1.37 | 3.17 |
-| buffer_stability (deg) | at least 60 | schematic | 68.3 | 74.4 | 63.1 | 68.7 | 68.6 |
+| buffer_stability (deg) | at least 60 | schematic | 68.3 | 74.4 | 63.2 | 68.7 | 68.6 |
 | replica_stability (deg) | at least 60 | schematic | 98.1 | 110.3 | 83.9 | 97.5 | 107.0 |
-| bias_stability (deg) | at least 60 | schematic | 89.3 | 87.8 | 90.3 | 89.8 | 88.5 |
-| vpre_stability, worse of its two loads (deg) | at least 60 | schematic | 68.6 | 68.7 | 68.5 | 71.0 | 66.5 |
-| vpre_offset from vdd - 0.6 V, 10 samples (mV) | at most 50 | schematic | 21.3 | 33.0 | 23.4 | 31.4 | 36.6 |
+| bias_stability (deg) | at least 60 | schematic | 88.5 | 87.1 | 90.0 | 89.5 | 87.6 |
+| vpre_stability, worse of its two loads (deg) | at least 60 | schematic | 68.0 | 67.7 | 68.0 | 70.9 | 65.2 |
+| vpre_offset from vdd - 0.6 V, 10 samples (mV) | at most 50 | schematic | 21.3 | 33.0 | 23.5 | 31.4 | 36.6 |
 | icp_r2_spread, sigma/mean of 10 samples | at most 0.033 | schematic | 0.017 | 0.020 | 0.016 | 0.016 | 0.018 |
-| prescaler_release (ps) | at most 200 | schematic | 9.9 | 13.8 | 4.8 | 6.4 | 10.8 |
+| prescaler_release (ps) | at most 200 | schematic | 9.3 | 12.0 | 4.8 | 6.0 | 10.4 |
 | pfd_reset_min, pfd_reset_max (ps) | 120 to 600 | schematic | 254.6 | 382.0 | 192.0 | 191.5 | 384.5 |
 | start_timer, en to start (ns) | at most 175 | schematic | 160.0 | 160.2 | 159.9 | 159.9 | 160.1 |
-| model_agreement: lock time, model against transistors (%) | at most 15, tt | model against extracted core | 8.42 | - | - | - | - |
+| model_agreement: lock time, model against transistors (%) | at most 15, tt | model against extracted core | 5.78 | - | - | - | - |
 | logic_bench: failures of the counter's bench in the loop model | 0 | RTL in the model | 0 | - | - | - | - |
 | logic_reset: outputs unknown after reset, synthesised netlist | 0 | kit cell models | 0 | - | - | - | - |
 | flow_routed: violations after detailed route | 0 | routed counter | 0 | - | - | - | - |
 | flow_setup, flow_hold: worst slack at slow and fast, 5% derate (ns) | at least 0 | routed counter | 1.536, 0.113 | - | - | - | - |
 
-Every row of the specification is built and met in that run. signoff/pending then listed only the
-datasheet, which was generated from the run afterwards, and it is empty now. The standby current at the fast corners is
+Every row of the specification is built and met in that run, and signoff/pending is empty. The
+phase_noise row judges the Leeson and the tail's terms summed; the two rows below it give each term,
+and K_I and the tail current's noise that make the second. The standby current at the fast corners is
 leakage of the whole IP at ff and 85 C; the 2 uA budget holds for the standby source itself and at
 the other corners. The phase noise is an estimate from .noise and the transient, since ngspice has
 no periodic noise analysis.
@@ -199,19 +206,21 @@ Both plots come from the CI run above (doc/datasheet.rst has them with their cap
 The supply and temperature crossings of the locked corners (ff at 1.08 V and 85 C, ss at 1.32 V and
 85 C, ff at -20 C, and tt at both supply ends and both temperature ends) are in doc/crossings.rst,
 from the steps of `make crossings`, which runs every bench but the whole-loop lock once at each
-crossing, outside CI. Its last run started on 2026-12-24 08:21 UTC on the netlists of commit
-c62960f; its commands were those of the Makefile, run as two commands beside two decks (up to six
-simulations at once, on six cores) where the Makefile runs one command or two decks at a time. The
-phase margin by the loop bench's present method is at least 48.0 degrees (fast_1v08_85c), and every
-row judged at every corner holds at every crossing. model_agreement, which the specification judges
-at tt alone, reads 17.8% at slow_1v32_85c, 16.4% at fast_1v32_m20c and 23.6% at tt_1v08_m20c against
-its 15%, and 2.8 to 10.6% at the other four. These are records beyond the row's conditions, and the
-table marks them missed. The lock time that the model and the transistors are compared on is the end
-of the last span of one reference period's vco cycles, counted back from the end of the run, whose
-mean error exceeds 200 ppm. Where the loop's tail lingers near 200 ppm, a small difference in the
-settling moves that end by several periods: at fast_1v32_m20c the transistors' error, read once a
-reference period from the transistor run of that crossing, stays between 190 and 260 ppm from 1.26
-to 1.64 us. The other two crossings' traces were not read.
+crossing, outside CI. Its last run started on 2026-12-24 18:14 UTC on the tree of commit ee62a7d,
+whose netlists are those of b52c4a8, with the VCO's tail filter in place; its commands were those of
+the Makefile, run three commands at a time with up to two decks each where the Makefile runs one
+command or two decks at a time. phase_noise, the Leeson term and the tail's summed, reads -126.5 to
+-128.7 dBc/Hz over the crossings against its -118 and the stretch -124. The phase margin by the loop
+bench's present method is at least 48.2 degrees (tt_1v32_85c), and every row judged at every corner
+holds at every crossing. model_agreement, which the specification judges at tt alone, reads 18.4% at
+slow_1v32_85c and 27.9% at tt_1v08_m20c against its 15%, and 0 to 14.4% at the other five. These
+are records beyond the row's conditions, and the table marks them missed. The lock time that the
+model and the transistors are compared on is the end of the last span of one reference period's vco
+cycles, counted back from the end of the run, whose mean error exceeds 200 ppm, and it is read once
+a reference period (34.9 ns, 2.8% of a 1.25 us lock). Where the loop's tail lingers near 200 ppm, a
+small difference in the settling moves that end by several periods; in an earlier run (at c62960f)
+the transistors' error at fast_1v32_m20c stayed between 190 and 260 ppm from 1.26 to 1.64 us. The
+traces of the two crossings missed in this run were not read.
 
 An earlier run had found the prescaler's second stage losing half periods at tt, 1.08 V, 85 C and
 ss, 1.32 V, 85 C; the fix is in doc/failures.rst (prescaler second stage at the hot crossings), and
@@ -219,25 +228,29 @@ those crossings, with ss at 1.08 V and 85 C, are now rows of the configuration
 (prescaler_hot_low_supply, prescaler_slow_hot).
 
 The whole-loop lock bench also ran once at each crossing, outside `make crossings`
-(`signoff sim signoff/hulver.toml lock --corner CORNER --at ... --samples 0 -j 1`, each on a core
-of its own, started 2026-12-24 09:40 UTC at commit 3617561, whose netlists are those of c62960f):
+(`signoff sim signoff/hulver.toml lock --corner CORNER --at ... --samples 0 -j 1`, one run to a
+core, on the netlists of commit b52c4a8 with the extracted core). The first five rows are from runs
+started 2026-12-24 20:47 UTC, the last two from runs started 22:28 and 22:40 UTC, one after the
+other on a core of its own beside a CI run that a reset of the machine cut off:
 
 | crossing | lock error (ppm) | lock time (us) | band | vtune_lock (V) | supply current (mA) | reference spur (dBc) |
 |---|---|---|---|---|---|---|
-| fast_1v08_85c | 6.8 | 0.99 | 2 | 0.455 | 5.58 | -70.7 |
-| slow_1v32_85c | 30.3 | 1.16 | 1 | 0.798 | 4.60 | -51.2 |
-| fast_1v32_m20c | 114.9 | 1.51 | 3 | 0.840 | 6.05 | -53.7 |
-| tt_1v08_m20c | 41.9 | 1.06 | 2 | 0.558 | 5.03 | -61.2 |
-| tt_1v08_85c | 81.7 | 1.34 | 2 | 0.649 | 4.88 | -55.0 |
-| tt_1v32_m20c | 2.0 | 1.20 | 2 | 0.799 | 5.30 | -71.8 |
-| tt_1v32_85c | 40.7 | 1.27 | 1 | 0.654 | 5.18 | -54.4 |
+| fast_1v08_85c | 8.9 | 1.02 | 2 | 0.452 | 5.77 | -70.8 |
+| slow_1v32_85c | 27.7 | 1.13 | 1 | 0.791 | 4.75 | -51.2 |
+| fast_1v32_m20c | 98.8 | 1.23 | 3 | 0.834 | 6.24 | -55.1 |
+| tt_1v08_m20c | 43.7 | 0.99 | 2 | 0.550 | 5.23 | -59.8 |
+| tt_1v08_85c | 33.2 | 1.27 | 2 | 0.642 | 5.06 | -61.9 |
+| tt_1v32_m20c | 8.8 | 1.16 | 2 | 0.790 | 5.48 | -66.1 |
+| tt_1v32_85c | 46.2 | 1.27 | 1 | 0.649 | 5.34 | -54.0 |
 
 The lock rows (at most 200 ppm), vtune_lock (0.3 to 0.85 V) and the stretch spur (at most -50 dBc)
 hold at every crossing. Their margins are thinnest at fast_1v32_m20c, where the loop picks band 3
-and settles with vtune_lock 10 mV inside its upper limit and the error at 115 ppm, and at
+and settles with vtune_lock 16 mV inside its upper limit and the error at 99 ppm, and at
 slow_1v32_85c for the spur (1.2 dB). The supply current is judged at tt alone; at ff, 1.32 V and -20
-C the whole IP draws 6.05 mA against the 6 mA that holds at tt, and 5.92 mA at the fast corner (ff,
-1.32 V, 85 C). None of these runs is part of the sign-off.
+C the whole IP draws 6.24 mA against the 6 mA that holds at tt, and 6.08 mA at the fast corner (ff,
+1.32 V, 85 C) in the CI run of Results. At every crossing the IP draws 0.15 to 0.20 mA more than in
+the runs at c62960f, before the tail filter, whose reference costs about 150 uA. None of these runs
+is part of the sign-off.
 
 ## Loop model
 
@@ -262,9 +275,9 @@ delay after clk.
 
 The model_lock bench runs these blocks and the whole loop on transistors at tt, each from its own
 runs, with the release placed as the lock bench places it. Both run to 1.7 us. The model's phase at
-release is then moved until its first fb edge lands within 10 ps of the transistors' (0.421 ns
-against 0.4207 ns), and its lock time is read by the lock bench's own rule. In the CI run above
-the transistors locked in 1.245 us and the model in 1.350 us, 8.42% apart against the 15% of
+release is then moved until its first fb edge lands within 10 ps of the transistors' (0.3960 ns
+against 0.3965 ns), and its lock time is read by the lock bench's own rule. In the CI run above
+the transistors locked in 1.210 us and the model in 1.280 us, 5.78% apart against the 15% of
 model_agreement. The model reads long for two known reasons (doc/failures.rst): the vco in the
 loop runs about 2 MHz below the tuning bench's curve at the same vtune, and the transistors settle
 faster after their overshoot than the model does.
@@ -277,20 +290,22 @@ The loop bench also prints the locked carrier's phase noise at 1 MHz and from 10
 summed through the same equations from the VCO's own noise (the phase_noise bench's estimate), R2
 and R3, the pump while up and dn are both on, an assumed crystal reference and the divider. The
 pump's and the divider's terms are estimates from .noise, because ngspice has no periodic noise
-analysis, and no row judges the sum. On the schematics at commit abdb443 (not a CI run) it reads
--112.1 to -113.7 dBc/Hz at 1 MHz over the corners, against -126.7 to -128.5 for the VCO alone, with
-the pump and the reference as the largest terms. doc/locked_noise.rst has the method, its
+analysis, and no row judges the sum. In the CI run of Results it reads -112.2
+to -113.7 dBc/Hz at 1 MHz over the corners, against -126.8 to -128.5 for the VCO alone, with the
+pump and the reference as the largest terms. doc/locked_noise.rst has the method, its
 assumptions and every term at each corner.
 
-`make start-phase` records the model outside CI at every corner (doc/start_phase.rst, run at
-f13233f). It sweeps the vco's phase at release over one cycle, with vpre at its own value and
-50 mV either side, and then the spreads of Kvco (15% either way), pump current, resistors and
-capacitors (10% either way each) at the worst phase. The worst phase sits at one end of the cycle:
-where the vco starts below 916 MHz the first fb edge is worst at its earliest, and where it starts
-above, at its latest. The lock bench takes that rule. In the model, lock over the phase and vpre's
-offset takes 0.50 to 1.69 us from en, with the error over 1.5 to 2.0 us at most 191 ppm
+`make start-phase` records the model outside CI at every corner (doc/start_phase.rst, run at 952daaf
+on 2026-12-25 with the Makefile's command but `-j 1` for its `-j 2`, on a core of its own beside a
+clean-clone CI run of the same commit that a reset of the machine cut off; 19.8 CPU-minutes, 1187.6
+s user and 5.1 s system). It sweeps the vco's phase at release over one cycle, with vpre at its own
+value and 50 mV either side, and then the spreads of Kvco (15% either way), pump current, resistors
+and capacitors (10% either way each) at the worst phase. The worst phase sits at one end of the
+cycle: where the vco starts below 916 MHz the first fb edge is worst at its earliest, and where it
+starts above, at its latest. The lock bench takes that rule. In the model, lock over the phase and
+vpre's offset takes 0.64 to 1.69 us from en, with the error over 1.5 to 2.0 us at most 181 ppm
 (fast_mos_slow_rc, vpre 50 mV low). Over the spreads the model leaves the 200 ppm of the lock rows
-in 11 of the 80 cases, 9 of them with Kvco 15% low, by up to 377 ppm at fast_mos_slow_rc. These
+in 10 of the 80 cases, 9 of them with Kvco 15% low, by up to 359 ppm at fast_mos_slow_rc. These
 cases go beyond the corners that the specification judges, and the model reads slow against the
 transistors at tt, but they say that the loop has little margin left for a Kvco below the corners'.
 They are a record, not a row.
@@ -303,7 +318,7 @@ frequency over the reference period before it, and then shifts ref alone (en sta
 after a ref edge) so that the release falls 0.2 cycle inside the worst end: at phase 0.8 where the
 vco starts below 916 MHz and 0.2 where it starts above. It prints the target and the phase
 achieved in the run itself and fails where they differ by more than 0.2 cycle; in the CI run above
-the largest difference was 0.017 cycle at tt. The lock rows are judged there. They hold at every
+the largest difference was 0.019 cycle at tt. The lock rows are judged there. They hold at every
 corner, so the replica of the release path in ref's way was not built.
 
 ## Counter logic and flow
@@ -328,7 +343,7 @@ wiring is scaled by 1.11 at slow and 0.89 at fast for max and min RC. The worst 
 | planted fault (tests/faults/) | slip | caught by |
 |---|---|---|
 | cp_down_width | the pump's down source at half its width | cp_mismatch |
-| filter_value | the filter's R3 drawn ten times too long | phase_margin (29.3 to 38.8 degrees under the fault) |
+| filter_value | the filter's R3 drawn ten times too long | phase_margin (29.7 to 37.6 degrees under the fault) |
 | vco_core_contact | a missing contact in the core's layout | lvs of vco_core |
 | counter_terminal | the clk divider wrapping after seven edges | logic_bench |
 
@@ -339,77 +354,88 @@ and its start-up noise source stops at 150 ns. `make lock-reference` runs the sa
 integration at 15 ps and reltol 1e-4, as the first cut did.
 
 At tt the two settings give (lock run from the CI run above; reference from `make lock-reference`
-started 2026-12-24 08:20 UTC on the tree of commit c62960f, its documents being edited and its
-benches and netlists unchanged, with `-j 1`; both place the release at the worst phase as the
-lock bench does):
+on the tree of commit b52c4a8 on 2026-12-24, whose benches and netlists are those of 2b2edb7, with
+`-j 1` on a shared machine; both place the release at the worst phase as the lock bench does):
 
 | figure | lock run | reference | row |
 |---|---|---|---|
-| freq_error_ppm | 26.9 | 2.1 | lock, lock_typical: at most 200 |
-| lock_time_us | 1.231 | 1.196 | none (the 1.5 us of the specification is the start of the window) |
-| idd_ma | 5.108 | 5.108 | supply_current: at most 6 |
-| spur_dbc | -66.4 | -66.0 | reference_spur, stretch: at most -50 |
-| vtune_lock_v | 0.718 | 0.710 | vtune_lock: 0.3 to 0.85 |
-| band picked, first_fb_offset_ns | 2, 0.42 | 2, 0.38 | none |
-| release phase achieved (target 0.8), vco frequency before start (MHz) | 0.783, 902.3 | 0.784, 903.0 | none |
+| freq_error_ppm | 1.2 | 14.4 | lock, lock_typical: at most 200 |
+| lock_time_us | 1.196 | 1.161 | none (the 1.5 us of the specification is the start of the window) |
+| idd_ma | 5.289 | 5.288 | supply_current: at most 6 |
+| spur_dbc | -72.0 | -64.2 | reference_spur, stretch: at most -50 |
+| vtune_lock_v | 0.710 | 0.702 | vtune_lock: 0.3 to 0.85 |
+| band picked, first_fb_offset_ns | 2, 0.40 | 2, 0.35 | none |
+| release phase achieved (target 0.8), vco frequency before start (MHz) | 0.781, 903.1 | 0.786, 903.8 | none |
 
-Band and supply current agree to the printed digits and the spur within 0.4 dB. The lock time is
-read once a reference period, and the two differ by one period (34.9 ns). The frequency error
-differs by 25 ppm, 12% of its limit: over 1.5 to 2.0 us the loop is still ringing out by tens of
-ppm, and 25 ppm is 12 ps of phase over the 0.5 us window, so the figure follows the small
-differences in the settling. Both runs hold the row with more than 170 ppm to spare, but the row's
-margin is read to about 25 ppm, not to the printed digits. The trapezoidal rule at 35 ps slows the
-tank by about 0.15% at the same vtune (8.8 mV at 155 MHz/V), which the loop takes out with that much
-more vtune: the lock run's vtune_lock is the higher of the two, so it reads that row's upper margin
-on the safe side. The reference run took 27.4 CPU-minutes (1643.6 s user, 2.5 s system), the lock
-run 12.7.
+Band and supply current agree to the printed digits. The lock time is read once a reference period,
+and the two differ by one period (34.9 ns). The frequency error differs by 13 ppm: over 1.5 to
+2.0 us the loop is still ringing out by tens of ppm, and 25 ppm is 12 ps of phase over the 0.5 us
+window, so the figure follows the small differences in the settling. Both runs hold the row with
+more than 180 ppm to spare, but the row's margin is read to about 25 ppm, not to the printed
+digits. The spur differs by 7.8 dB, more than in the runs of commit c62960f (0.4 dB): it is a
+small line read from the same settling window, and here the lock run reads the lower one. The
+stretch row reference_spur is therefore read to several dB, and its thinnest corner in the CI run
+(-51.9 dBc at fast_mos_slow_rc) was not run with the reference settings. The trapezoidal rule at
+35 ps slows the tank by about 0.15% at the same vtune, which the loop takes out with that much more
+vtune: the lock run's vtune_lock is 8.7 mV the higher of the two, so it reads that row's upper
+margin on the safe side. The reference run took 40.2 CPU-minutes (2411.6 s user, 3.0 s system),
+the lock run alone 14.3 (CPU time section).
 
-`make lock-cold` (the same run settings, the filter starting at 0.1 V; its bench run beside the
-reference, on the same tree, as `signoff sim signoff/hulver.toml lock_cold --corner tt -j 1`) locks
-at tt with 35.8 ppm, a lock time of 1.231 us, vtune_lock 0.718 V and a spur of -62.9 dBc, the
-release placed at phase 0.790 against its target of 0.8.
+`make lock-cold` (the same run settings, the filter starting at 0.1 V; its bench run as
+`signoff sim signoff/hulver.toml lock_cold --corner tt -j 1` on the tree of commit b52c4a8, 21.3
+CPU-minutes) locks at tt with 6.7 ppm, a lock time of 1.196 us, vtune_lock 0.710 V and a spur of
+-72.6 dBc, the release placed at phase 0.793 against its target of 0.8.
 
 ## CPU time
 
-The clean-clone CI run above took 162.5 CPU-minutes for `make test` (/usr/bin/time: 9693.9 s
-user and 53.7 s system), against the budget of 200 that lets 2 cores finish within 100 minutes, and
-84.6 minutes of wall time on its 2 cores for the whole of `.ci/run`. `.ci/run` samples every
-process under build/signoff once a second and prints the time by bench; processes shorter than a
-second are missed, so the table sums to less than the whole. A later clean-clone `.ci/run` of
-commit f420c80 (the same benches and netlists; the crossings table's generator and the documents
-differ), unpinned on the machine's 8 cores on 2026-12-24, ended SIGNOFF PASS on both
-configurations in 31.6 minutes, and its `make test` took 175.8 CPU-minutes (10489.9 s user,
-58.3 s system): more CPU time than on 2 cores for the same work, and also within 200.
+The clean-clone CI run above took 215.9 CPU-minutes for `make test` (/usr/bin/time: 12886.7 s user
+and 69.5 s system) and 110.8 minutes of wall time on its 2 cores for the whole of `.ci/run`. That is
+over the budget of 200 CPU-minutes that lets 2 cores finish within 100 minutes, and inside CI's 120
+minutes by 9 minutes only. The budget is not met as measured. The run shared the machine with a
+second pinned clean-clone run of commit bc50db8 (the same benches and netlists) on two other cores,
+which took 217.4 CPU-minutes (12974.4 s user, 71.4 s system, 111.5 minutes for `.ci/run`). Three
+benches that did not change since the run at c62960f took more CPU time than in that one: cp 15% and
+18% more in the two runs, counter_check 21% and 18%, and pfd as much and 15% more, so part of the
+rise is the shared machine; but a clean-clone run of bc50db8 pinned to 6 cores, beside the lock run
+alone below, also took 205.3 CPU-minutes (12251.4 s user, 68.2 s system, 42.1 minutes for
+`.ci/run`). Against the run at c62960f the benches that the VCO's noise, its tail filter and the
+pushing changed grew most: lock by 17.1 CPU-minutes, tune by 7.3, faults by 6.7 (the loop bench
+under filter_value now runs the noise sum), loop by 5.3 and phase_noise by 5.0. A cut of that work
+is still to be made. `.ci/run` samples every process under build/signoff once a second and prints
+the time by bench; processes shorter than a second are missed, so the table sums to less than the
+whole. The table is that of the CI run above.
 
 | configuration | bench or check | CPU-minutes |
 |---|---|---|
-| hulver | lock (five corners, each with its band search and its run to the release) | 64.4 |
-| hulver | tune | 18.2 |
-| hulver | faults (cp at five corners with its 20 mismatch samples each, loop at five corners, and logic, each under its planted fault) | 14.0 |
-| hulver | model_lock | 11.2 |
-| hulver | vco_mismatch | 11.0 |
-| hulver | cp | 7.8 |
-| hulver | loop | 6.8 |
-| hulver | phase_noise | 4.6 |
-| hulver | counter_check | 3.3 |
-| hulver | bias_startup | 3.0 |
-| vco_core | vco_startup | 2.8 |
-| hulver | vco_startup | 2.5 |
-| hulver | prescaler_start | 2.4 |
+| hulver | lock (five corners, each with its band search and its run to the release) | 81.5 |
+| hulver | tune | 25.5 |
+| hulver | faults (cp at five corners with its 20 mismatch samples each, loop at five corners, and logic, each under its planted fault) | 20.7 |
+| hulver | vco_mismatch | 14.2 |
+| hulver | model_lock | 13.6 |
+| hulver | loop | 12.1 |
+| hulver | phase_noise | 9.6 |
+| hulver | cp | 9.0 |
+| hulver | counter_check | 4.0 |
+| hulver | bias_startup | 3.6 |
+| vco_core | vco_startup | 3.6 |
+| hulver | vco_startup | 3.5 |
+| hulver | prescaler_start | 2.8 |
 | hulver | pfd | 1.3 |
-| hulver | buffer | 1.1 |
+| hulver | buffer | 1.2 |
 | hulver | precharge | 1.0 |
 | hulver | standby | 0.4 |
+| hulver | flow | 0.3 |
 | vco_core | drc | 0.3 |
-| hulver | flow | 0.2 |
-| hulver | bias_mismatch | 0.1 |
-| hulver | vpre_loop, bias_loop, cells; vco_core faults, cells | under 0.1 each |
-| all | sampled | 156.4 |
+| hulver | bias_mismatch | 0.2 |
+| hulver | vpre_loop, cells, bias_loop; vco_core faults, cells | under 0.1 each |
+| all | sampled | 208.6 |
 
-The lock run alone at tt (`signoff sim signoff/hulver.toml lock --corner tt -j 1` at commit
-c62960f on 2026-12-24, on a core of its own beside the CI run above, timed by /usr/bin/time) took
-12.7 CPU-minutes (762.0 s user, 1.7 s system), its band search and its run to the release
-included, and printed the same figures as the CI run.
+The lock run alone at tt (`signoff sim signoff/hulver.toml lock --corner tt -j 1` at commit bc50db8
+on 2026-12-25, started 02:03 UTC on a core of its own beside a clean-clone CI run of the same commit
+pinned to 6 other cores, timed by /usr/bin/time) took 14.3 CPU-minutes (856.4 s user, 1.7 s system),
+its band search and its run to the release included. It printed the figures of the Results run to
+the digits of the Lock run settings table, with freq_error_ppm 1.186 against 1.173 and the shift of
+ref 0.2414 against 0.2423 ns.
 
 ## Building and testing
 
