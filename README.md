@@ -405,6 +405,11 @@ is still to be made. `.ci/run` samples every process under build/signoff once a 
 the time by bench; processes shorter than a second are missed, so the table sums to less than the
 whole. The table is that of the CI run above.
 
+A repeat of the same commit in a fresh clean clone, started 05:02 UTC with the machine otherwise
+idle and pinned to 2 cores, ended SIGNOFF PASS on both configurations and took 209.6 CPU-minutes for
+`make test` (12508.2 s user, 66.8 s system) and 107.4 minutes for `.ci/run`, also over the budget.
+Its figures were not compared with those of Results beyond the verdicts.
+
 | configuration | bench or check | CPU-minutes |
 |---|---|---|
 | hulver | lock (five corners, each with its band search and its run to the release) | 81.5 |
