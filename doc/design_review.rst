@@ -264,3 +264,9 @@ their scripts.
        or regulated supply for the tank is a later block.
      - ``tune`` bench at every corner (pushing_mhz_per_v, ripple_50dbc_mv); ``make
        lock-supply``.
+   * - R24
+     - The datasheet and Results gave the lock run's reference spur (-72.0 dBc at tt) with no
+       caveat, and no Ports table said en must be low while vdd rises.
+     - minor
+     - Both documents state both.
+     - No bench; documents only.

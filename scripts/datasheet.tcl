@@ -62,10 +62,20 @@ namespace eval datasheet {
         flow "routed layout (OpenROAD)"
     }
 
+    # a sentence under the electrical characteristics for a row whose figures
+    # need one, printed where the row is in the run
+    variable notes {
+        reference_spur "The reference_spur figures are read low by the lock run's 35 ps step:\
+            at tt the reference settings give -64.2 dBc (make lock-reference on the tree of commit\
+            b52c4a8 on 2026-12-24, README, Lock run settings)."
+    }
+
     variable ports {
         vdd supply "Positive supply, 1.08 to 1.32 V"
         vss supply "Ground"
-        en input "High runs the synthesizer. Low powers it down, with the loop filter held near vpre."
+        en input "High runs the synthesizer. Low powers it down, with the loop filter held near vpre.\
+            Hold en low until vdd is within 1.08 to 1.32 V. Only en resets the start timer, and with\
+            en tied to vdd the VCO can fail to start."
         ref input "28.625 MHz reference at CMOS levels"
         band1 input "Static band select, most significant bit"
         band0 input "Static band select. A high bit switches tank capacitance in, so code 0 is the highest band."
@@ -1001,6 +1011,7 @@ proc datasheet::locked_noise_section {data run_label} {
 
 proc datasheet::document {data} {
     variable ports
+    variable notes
     set commit [dict get $data commit]
     set date [dict get $data date]
     set main [dict get $data main]
@@ -1095,16 +1106,23 @@ proc datasheet::document {data} {
         the counter's rows come from its RTL, its synthesised netlist or its routed layout."] ""
     set lines [list {Parameter Least Typical Greatest Unit Limit Status Source}]
     set open {}
+    set table_rows {}
     dict for {name entry} [dict get $data configs] {
         set entry_config [dict get $entry config]
         dict for {row result} [dict get $entry rows] {
             lappend lines [table_line $name $entry_config $row $result]
+            lappend table_rows [list $name $row]
             if {[dict get $result status] in {missed {not measured}} || [dict get $result pending] ne ""} {
                 lappend open [list $name $row $result]
             }
         }
     }
     lappend text [crossings::rst_table "Electrical characteristics, $run_label" "30 8 8 8 7 12 10 17" $lines] ""
+    dict for {name note} $notes {
+        if {[lsearch -exact -index 1 $table_rows $name] >= 0} {
+            lappend text [paragraph $note] ""
+        }
+    }
     if {[llength $open]} {
         set names [lmap item $open {string cat ``[lindex $item 1]``}]
         lappend text [paragraph "These rows are not met, have no figure or are pending in this run:\

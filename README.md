@@ -46,7 +46,7 @@ temperature.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | in | high runs the synthesizer; low powers it down, with the filter held near vpre |
+| en | in | high runs the synthesizer; low powers it down, with the filter held near vpre. Hold en low until vdd is within 1.08 to 1.32 V. Only en resets the start timer, and with en tied to vdd the VCO can fail to start. |
 | ref | in | 28.625 MHz reference, CMOS levels |
 | band1, band0 | in | static band select; a high bit switches tank capacitance in, so code 0 is the highest band |
 | lo_p, lo_n | out | the tank, 916.0 MHz when locked, for the transmitter |
@@ -156,7 +156,7 @@ its worst sample.
 | supply_current, locked (mA) | at most 6, tt | extracted core | 5.29 | 4.59 | 6.08 | 5.00 | 5.59 |
 | standby current, en low (uA) | no row | extracted core | 1.01 | 0.46 | 11.89 | 11.67 | 0.75 |
 | standby_reference: rise with ref resting anywhere (nA) | at most 1000 | extracted core | 0.2 | 0.2 | 3.1 | 3.1 | 0.2 |
-| reference_spur (dBc), stretch | at most -50 | extracted core | -72.0 | -57.9 | -70.5 | -51.9 | -70.7 |
+| reference_spur (dBc), stretch; read low by the lock run's 35 ps step: at tt the reference settings give -64.2 dBc (Lock run settings) | at most -50 | extracted core | -72.0 | -57.9 | -70.5 | -51.9 | -70.7 |
 | tuning_range: cover margin (MHz) | at least 0 | extracted core | 29.9 | 9.9 | 44.5 | 19.7 | 12.9 |
 | tuning_monotonic: least slope (MHz/V) | at least 0 | extracted core | 74.1 | 35.2 | 133.7 | 104.9 | 48.9 |
 | phase_noise at 1 MHz, Leeson and tail terms summed (dBc/Hz) | at most -118 (stretch -124) | extracted core | -127.7 | -127.7 | -127.6 | -126.8 | -128.5 |
