@@ -1106,12 +1106,12 @@ proc datasheet::document {data} {
         the counter's rows come from its RTL, its synthesised netlist or its routed layout."] ""
     set lines [list {Parameter Least Typical Greatest Unit Limit Status Source}]
     set open {}
-    set table_rows {}
+    set row_names {}
     dict for {name entry} [dict get $data configs] {
         set entry_config [dict get $entry config]
         dict for {row result} [dict get $entry rows] {
             lappend lines [table_line $name $entry_config $row $result]
-            lappend table_rows [list $name $row]
+            lappend row_names $row
             if {[dict get $result status] in {missed {not measured}} || [dict get $result pending] ne ""} {
                 lappend open [list $name $row $result]
             }
@@ -1119,7 +1119,7 @@ proc datasheet::document {data} {
     }
     lappend text [crossings::rst_table "Electrical characteristics, $run_label" "30 8 8 8 7 12 10 17" $lines] ""
     dict for {name note} $notes {
-        if {[lsearch -exact -index 1 $table_rows $name] >= 0} {
+        if {$name in $row_names} {
             lappend text [paragraph $note] ""
         }
     }
